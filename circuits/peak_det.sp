@@ -1,0 +1,40 @@
+* peak_det
+.subckt peak_det vdd vss ld det_en det_rst vbn vdet
+
+* enable inverter
+xinvp den_b det_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic pull-up
+xinvn den_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic pull-down
+
+* replica bias divider
+xen vtop den_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 10 mV drop at 20 uA
+xrtop vtop vbias vss sky130_fd_pr__res_high_po_0p35 l=30 $ sets replica current near 20 uA
+xrep vbias vbias vrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 2x follower at 2x bleed
+xrbot vrep vss vss sky130_fd_pr__res_high_po_0p35 l=13 $ puts vrep near 0.3 V
+xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, quiet gate bias
+xoff vbias den_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds follower gate low when off
+
+* AC coupling and gate bias
+xcc ld gate sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 140 fF, 16x the gate node
+xrg vbias gate vss sky130_fd_pr__res_high_po_0p35 l=50 $ 55 kohm, corner near 20 MHz
+cwg gate vss 2f $ wire-load estimate
+
+* follower and bleed
+xfol fdrain gate vdet vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast recharge of 2 pF from below
+xbleed nbl vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 10 uA, settles 2 pF in 7 ns
+xblen vdet det_en nbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bleed enable
+xch vdet vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, ripple filter when no side tracks
+cwd vdet vss 5f $ wire-load estimate
+
+* reset to the no-signal level
+* During det_rst the follower's drain is opened and vdet is joined to vres, the source of a second
+* follower that sees no tone and carries the bleed of both nodes. The bias node is never touched,
+* so a reset leaves no mark on the gate bias of the next code.
+xfsw fdrain det_rst vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ keeps the follower saturated at the peaks
+xres vdd vbias vres vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 2x follower for two bleeds
+xbleed2 nbl2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal to the vdet bleed
+xblen2 vres det_en nbl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bleed enable
+xrst vdet det_rst vres vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 3 kohm at ss_cold
+cwr vres vss 2f $ wire-load estimate
+xdis vdet den_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ defined vdet when off
+
+.ends peak_det

@@ -1,0 +1,27 @@
+* rfid_lna
+.include lna_core.sp
+.include tank_bank.sp
+.include code_mux.sp
+.include peak_det.sp
+.include track_hold.sp
+.include strongarm.sp
+.include cal_logic.sp
+
+.subckt rfid_lna vdd vss rfin ls ld rfout en rst_n clk cal_bypass
++ code_in0 code_in1 code_in2 code_in3 code0 code1 code2 code3 done
+
+* signal path
+xcore vdd vss rfin ls ld rfout en fast vbn lna_core
+xbank vdd vss ld y0 y1 y2 y3 tank_bank
+xmux vdd vss cal_bypass code0 code1 code2 code3 code_in0 code_in1 code_in2 code_in3 y0 y1 y2 y3 code_mux
+
+* level detection
+xdet vdd vss ld det_en det_rst vbn vdet peak_det
+xhold_a vdd vss vdet trk_a vhold_a track_hold
+xhold_b vdd vss vdet trk_b vhold_b track_hold
+xcmp vdd vss vhold_a vhold_b strobe cmp strongarm
+
+* search, with its input buffers and output drivers
+xlogic vdd vss clk rst_n en cal_bypass cmp code0 code1 code2 code3 done fast det_en det_rst
++ trk_a trk_b strobe cal_logic
+.ends rfid_lna
