@@ -146,8 +146,8 @@ print idet_on_ua idet_off_na ismp_on_ua ismp_off_na decide_ns
 
 * droop of side a over 1.4 us, with side b sampling and the comparator strobed every code
 * Set reltol after reset, because reset drops any option given in this block. The held node
-* floats for about 90k steps, and at 1e-4 the Newton error still adds up to 0.5 mV at ss_cold.
-* At 1e-5 the figure is within 10 uV of a run at 1e-6.
+* floats for about 90k steps, and at 1e-4 the Newton error can still add up to 0.5 mV. At 1e-5
+* the figure is within 10 uV of a run at 1e-6.
 if $?no_droop
   echo droop run skipped
 else

@@ -19,11 +19,17 @@ left the SR latch on its last value.
 
 Fix: the input pair is now 30/0.5 um (15 um2), which cuts the kick to about 65 mV, and the
 detector's no-signal level was moved from 0.43 V to about 0.3 V (replica resistor 20 to 13 um)
-to give the pair more headroom. A bench of the comparator behind two track-and-holds, with 6 mV
-and 2 mV steps, then decided correctly at ss_cold (0.35, 0.45 and 0.5 V common mode), ff_cold
-(0.55 and 0.7 V) and tt. It still stalls at ss_cold with a 0.7 V common mode, which the detector
-no longer reaches there. The smaller pair raises the comparator's offset by about 1.8 times. The
-ten mismatch seeds of the `cal` bench show how much that costs (table in the README).
+to give the pair more headroom. A short deck of the comparator behind two track-and-holds, with
+6 mV and 2 mV steps (run by hand, not kept in the project), then decided correctly at ss_cold
+(0.35, 0.45 and 0.5 V common mode), ff_cold (0.55 and 0.7 V) and tt. It still stalls at ss_cold
+with a 0.7 V common mode, which the detector no longer reaches there (vdet is 0.29 to 0.34 V at
+ss_cold). `make samplers CORNER=ss_cold` finds a threshold of -0.22 mV, and the next full run met
+every `cal` row at every corner.
+
+The smaller pair costs offset. Five mismatch seeds of `make samplers` give thresholds of +0.62,
+-1.03, -3.61, +0.42 and -4.20 mV (sigma 2.2 mV), against about 1.1 mV with the old pair. The ten
+mismatch seeds of the `cal` bench still land within 0.63% of 920 MHz, because neighbouring codes
+differ by several millivolts at the detector with the tone that this LNA delivers.
 
 ### Control-language comparison in the `cal` deck
 
@@ -66,14 +72,16 @@ flow have no bench yet and stand in `signoff/pending`.
 
 ## Budgets missed
 
-Three budgets of the plan are missed, though their rows are met:
+Some budgets of the plan are missed, though the rows that they serve are met:
 
 | budget | plan | reached | note |
 |---|---|---|---|
 | gain at the best code | 19 dB | 22.8 dB at tt | M1 is wide and biased for noise at ss_hot, so the tone at `ld` is 190 to 310 mV rather than 140 to 180 mV |
 | S11 at the corners | -12 dB | -11.5 dB at ff_cold | Re(Zin) moves from about 38 ohm at ss_hot to 70 ohm at ff_cold with the MIM spread |
 | mu | 1.2 | 1.002 | the minimum sits at 0.1 and 5 GHz, where the two-port is nearly lossless and mu is about 1/abs(S22) |
-| detector gain | 0.85 | 0.33 (absolute), 0.56 (incremental) | rectification loss of the follower in subthreshold; the larger tone makes up for it |
+| detector gain | 0.85 | 0.33 (absolute), 0.56 (incremental) | rectification loss of the follower in subthreshold, which the larger tone makes up for |
+| comparator offset | sigma 0.7 mV | sigma 2.2 mV, five seeds | threshold including pedestal and kickback mismatch, 15 um2 pair (see above) |
+| comparator noise | not budgeted | 0.24 mV rms at tt, 0.28 mV at ff_hot | estimate from `.noise` of the input pair at the start of evaluation, over 1/(2 t_int) |
 
 ## R8: reset released together with enable
 
@@ -87,6 +95,27 @@ bias had settled in time.
 | ss_cold | 3 | 0.78% | 1.624 us |
 
 With rst_n released 200 ns after the ramp the same corners find codes 7 and 2 (0.51% and 0.31%).
+
+## Restart with a discharged gate bias
+
+A restart, or en raised after reset release, used to begin the search while M1's gate was still
+charging through Rb, because the switch across Rb closed only while rst_n was low. To show the
+case, a copy of the search with a settle phase of one clock ran the `cal_en_late` bench (en
+raised 300 ns after reset release) at ss_cold. It locked code 9, 7.1% below 920 MHz. With the
+32-clock settle phase the same bench finds code 3 (0.78%), and the `centre_en_late` row of our
+configuration now checks it at tt, ss_cold and ss_hot on every CI run.
+
+## Samplers and comparator
+
+`make samplers` (schematic, five mismatch seeds for the offset) gives:
+
+| corner | threshold | pedestal | droop over 1.4 us | comparator noise (estimate from `.noise`) |
+|---|---|---|---|---|
+| tt | -0.29 mV | -0.41 mV | 2 uV | 0.24 mV rms |
+| ss_cold | -0.22 mV | -0.44 mV | 11 uV | 0.21 mV rms |
+| ff_hot | -0.39 mV | -0.41 mV | 4 uV | 0.28 mV rms |
+
+These corners take the ss and ff transistor sections only, without the passive corners.
 
 ## CPU time
 
