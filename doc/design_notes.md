@@ -105,6 +105,19 @@ raised 300 ns after reset release) at ss_cold. It locked code 9, 7.1% below 920 
 32-clock settle phase the same bench finds code 3 (0.78%), and the `centre_en_late` row of our
 configuration now checks it at tt, ss_cold and ss_hot on every CI run.
 
+## Planted errors in the measurements
+
+Each of these edits was applied once to a copy of `meas/`, and the pytest tests were run on the
+copy. The edits were not kept.
+
+| edit in the copy | tests failed |
+|---|---|
+| S11 from 4 V/E - 1 instead of 2 V/E - 1 | 1 |
+| source noise at twice 4kTR in the noise figure | 2 |
+| Q doubled | 1 |
+| twice the interpolated step at the centre's zero crossing | 1 |
+| susceptance crossing taken falling instead of rising | 2 |
+
 ## Samplers and comparator
 
 `make samplers` (schematic, five mismatch seeds for the offset) gives:
@@ -122,4 +135,4 @@ These corners take the ss and ff transistor sections only, without the passive c
 | run | CPU time | how it was measured |
 |---|---|---|
 | one `cal` run at tt | 200 s | `time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time |
-| whole CI run | CI_TIME | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
+| whole CI run | 51 CPU-minutes, 8 min 38 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
