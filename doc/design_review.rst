@@ -44,8 +44,9 @@ run belongs to the corner and mismatch work that is not done yet, the table says
      - A follower output near 0.9 V leaves the NMOS sampling switch with no overdrive at ss_cold,
        and a switch wide enough to settle leaks too much at ff_hot.
      - blocks the centre rows at ss_cold
-     - The detector is AC-coupled and biased so that vdet sits near 0.45 V. Small NMOS switches
-       with half-size dummies and a PMOS comparator pair.
+     - The detector is AC-coupled and biased so that vdet rests near 0.3 V (0.29 to 0.40 V with
+       the tone at tt and ss_cold). Small NMOS switches with half-size dummies and a PMOS
+       comparator pair.
      - ``make samplers`` at tt, ss_cold and ff_hot, and the ``cal`` rows at every corner. The
        crossing runs belong to the corner work.
    * - R5
@@ -98,7 +99,7 @@ run belongs to the corner and mismatch work that is not done yet, the table says
        missing, and a code 5% off wins.
      - blocks centre at ss
      - The search holds ``fast`` and the detector on for 32 clocks before code 0 on every start
-       and restart. Done comes about 1.64 us after reset release.
+       and restart. Done comes 1.625 us after reset release at every corner.
      - The ``centre_en_late`` row of our configuration runs the ``cal`` bench with en raised
        300 ns after reset release at tt, ss_cold and ss_hot. Without the settle phase that bench
        locked a code 7.1% off at ss_cold (design notes).

@@ -113,7 +113,7 @@ copy. The edits were not kept.
 | edit in the copy | tests failed |
 |---|---|
 | S11 from 4 V/E - 1 instead of 2 V/E - 1 | 1 |
-| source noise at twice 4kTR in the noise figure | 2 |
+| source share at the circuit temperature taken as 8kTR instead of 4kTR | 2 |
 | Q doubled | 1 |
 | twice the interpolated step at the centre's zero crossing | 1 |
 | susceptance crossing taken falling instead of rising | 2 |
