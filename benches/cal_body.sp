@@ -49,6 +49,7 @@ cpin4 done 0 20f
 
 .save v(vdd) i(vsup) v(port) v(rfout) v(ld) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3)
 + v(xdut.y0) v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.vdet) v(xdut.vhold_a) v(xdut.vhold_b) v(xdut.cmp)
++ v(xdut.strobe) v(xdut.trk_a) v(xdut.trk_b)
 
 .control
 set num_threads=1
@@ -59,6 +60,7 @@ write cal_tran.raw
 * through code_in and the transistor multiplexer for the AC runs.
 let last = length(time) - 1
 let high = v(vdd)[last]
+set supply_level = $&high
 let bit0 = (v(code0)[last] gt high / 2) * high
 let bit1 = (v(code1)[last] gt high / 2) * high
 let bit2 = (v(code2)[last] gt high / 2) * high
@@ -79,4 +81,21 @@ alter @vrf[acmag] = 0
 alter @iprobe[acmag] = 1
 ac lin 401 800meg 1.2g
 write cal_z.raw v(ld)
+
+* tank centre of every code, for the detector's margin
+* The supply level is kept in a variable, because vectors such as high belong to the transient's
+* plot and are out of reach once an AC plot is current.
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = $c
+  let bit0 = $supply_level * (code - 2 * floor(code / 2))
+  let bit1 = $supply_level * (floor(code / 2) - 2 * floor(code / 4))
+  let bit2 = $supply_level * (floor(code / 4) - 2 * floor(code / 8))
+  let bit3 = $supply_level * floor(code / 8)
+  alter vcin0 dc = $&bit0
+  alter vcin1 dc = $&bit1
+  alter vcin2 dc = $&bit2
+  alter vcin3 dc = $&bit3
+  ac lin 451 700meg 1.15g
+  write cal_code_{$c}.raw v(ld)
+end
 .endc

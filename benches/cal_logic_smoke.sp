@@ -91,14 +91,23 @@ let hi_strobe = v(strobe) gt half
 let det_rst_pulses = mean(hi_rst[1,n-1] gt hi_rst[0,n-2]) * (n - 1)
 let trk_pulses = (mean(hi_a[1,n-1] gt hi_a[0,n-2]) + mean(hi_b[1,n-1] gt hi_b[0,n-2])) * (n - 1)
 let strobe_pulses = mean(hi_strobe[1,n-1] gt hi_strobe[0,n-2]) * (n - 1)
-let trk_overlap = mean(hi_a * hi_b) * n
+meas tran first_rst when v(det_rst)=$&half rise=1
+let searching = time gt first_rst
+let trk_overlap = mean(hi_a * hi_b * searching) * n
 print det_rst_pulses trk_pulses strobe_pulses trk_overlap
+
+* both sides track through the settle phase and close 2.5 clocks ahead of code 0
+meas tran settle_close_a when v(trk_a)=$&half fall=1
+meas tran settle_close_b when v(trk_b)=$&half fall=1
+let settle_to_reset_ns = (first_rst - settle_close_a) * 1e9
+let settle_skew_ns = abs(settle_close_a - settle_close_b) * 1e9
+print settle_to_reset_ns settle_skew_ns
 
 * edges of code 1, where side a tracks
 meas tran rst_rise when v(det_rst)=$&half rise=2
 meas tran rst_fall when v(det_rst)=$&half fall=2
-meas tran trk_rise when v(trk_a)=$&half rise=1
-meas tran trk_fall when v(trk_a)=$&half fall=1
+meas tran trk_rise when v(trk_a)=$&half rise=2
+meas tran trk_fall when v(trk_a)=$&half fall=2
 meas tran strobe_rise when v(strobe)=$&half rise=2
 meas tran strobe_fall when v(strobe)=$&half fall=2
 meas tran next_rst when v(det_rst)=$&half rise=3
@@ -111,7 +120,9 @@ let close_to_reset_ns = (next_rst - trk_fall) * 1e9
 print det_rst_width_ns trk_open_ns trk_close_ns strobe_rise_ns strobe_width_ns close_to_reset_ns
 let spacing_error = abs(det_rst_width_ns - 10) + abs(trk_open_ns - 10) + abs(trk_close_ns - 55)
 + + abs(strobe_rise_ns - 60) + abs(strobe_width_ns - 10) + abs(close_to_reset_ns - 25)
-let count_error = abs(det_rst_pulses - 16) + abs(trk_pulses - 16) + abs(strobe_pulses - 16) + trk_overlap
++ + abs(settle_to_reset_ns - 25) + settle_skew_ns
+* 16 codes and one settle pulse on each side
+let count_error = abs(det_rst_pulses - 16) + abs(trk_pulses - 18) + abs(strobe_pulses - 16) + trk_overlap
 let edges_ok = (spacing_error lt 0.5) * (count_error lt 0.5)
 print edges_ok
 

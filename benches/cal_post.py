@@ -6,11 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import raw, rf, tank
+from meas import pick, raw, rf, tank
 
 CARRIER = 920e6
 SETTLE_AFTER_DONE = 50e-9
 SAMPLE_STEP = 5e-12
+CODES = 16
+FAR_PCT = 3.0
 
 
 class BankMismatch(Exception):
@@ -47,6 +49,46 @@ def tone_amplitude(time, wave, frequency, start):
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
     (cosine, sine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return float(np.hypot(cosine, sine))
+
+
+def rising_edges(time, wave, level, after, before):
+    """Times of every rise through level between two times."""
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after) & (time[:-1] < before))[0]
+    return [time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i]) for i in index]
+
+
+def held_levels(time, strobe, track_a, track_b, hold_a, hold_b, supply, after, before):
+    """Level that the free side holds at each code's strobe, for the last 16 strobes of a search.
+
+    The free side is the one whose switch tracked during that code. The level is read where the
+    strobe starts to rise, ahead of the comparator's kickback.
+    """
+    edges = rising_edges(time, strobe, 0.1 * supply, after, before)
+    if len(edges) < CODES:
+        raise ValueError(f"{len(edges)} strobes between reset release and done, expected {CODES} or more")
+    edges = edges[-CODES:]
+    period = float(np.median(np.diff(edges)))
+    levels = []
+    for code, edge in enumerate(edges):
+        window = (time > edge - period) & (time < edge)
+        tracked_a = np.max(track_a[window]) > supply / 2
+        tracked_b = np.max(track_b[window]) > supply / 2
+        if tracked_a == tracked_b:
+            raise ValueError(f"code {code}: {'both sides' if tracked_a else 'no side'} tracked before its strobe")
+        levels.append(float(np.interp(edge, time, hold_a if tracked_a else hold_b)))
+    return levels
+
+
+def offset_margin(levels, centres, best):
+    """The best code's level less the highest level of a code centred more than 3% off the carrier."""
+    if len(centres) != len(levels):
+        raise ValueError(f"{len(centres)} tank centres for {len(levels)} held levels")
+    far = {code: levels[code] for code in range(len(levels)) if abs(centres[code] / CARRIER - 1) * 100 > FAR_PCT}
+    if not far:
+        raise ValueError("no code is centred more than 3% from the carrier")
+    worst_code, worst_level = pick.worst(far, "max")
+    return levels[best] - worst_level, worst_code
 
 
 def mean_after(time, wave, start):
@@ -89,6 +131,19 @@ def main(folder):
     print(f"centre_mhz = {centre / 1e6:.3f}")
     print(f"peak_mhz = {tank.peak(probe['frequency'], probe['v(ld)']) / 1e6:.3f}")
     print(f"centre_err_pct = {abs(centre / CARRIER - 1) * 100:.3f}")
+
+    levels = held_levels(time, tran["v(xdut.strobe)"], tran["v(xdut.trk_a)"], tran["v(xdut.trk_b)"],
+                         tran["v(xdut.vhold_a)"], tran["v(xdut.vhold_b)"], supply, release, done)
+    centres = []
+    for step in range(CODES):
+        sweep = raw.read(folder / f"cal_code_{step}.raw").plot("AC")
+        centres.append(tank.centre(sweep["frequency"], sweep["v(ld)"]))
+    margin, worst_code = offset_margin(levels, centres, code)
+    print("code  centre_mhz  error_pct  held_v")
+    for step in range(CODES):
+        print(f"{step:4d}  {centres[step] / 1e6:10.2f}  {(centres[step] / CARRIER - 1) * 100:9.2f}  {levels[step]:.4f}")
+    print(f"margin_code = {worst_code}")
+    print(f"offset_margin_mv = {margin * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ rf: core, bank and board at every bank code, match, gain, stability, tank centre
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/lna_core.sp
 .include ../circuits/tank_bank.sp
+.include ../circuits/peak_det.sp
 .include ../circuits/board.sp
 .param vdd=1.8
 .param code=0
@@ -23,14 +24,14 @@ Rb1 b1_src b1 1k
 Rb2 b2_src b2 1k
 Rb3 b3_src b3 1k
 
-* amplifier into the mixer load
+* amplifier into the mixer load, with the detector disabled as after done
 Vsrc src 0 dc 0 ac 2
 Rsrc src port 50
 Xboard vdd 0 port rfin ls ld board
 Xcore vdd 0 rfin ls ld rfout en fast vbn lna_core
 Xbank vdd 0 ld b0 b1 b2 b3 tank_bank
 Xmixer rfout 0 mixer_load
-Cdet ld 0 50f  $ peak detector input and its wire-load estimate
+Xdet vdd 0 ld 0 0 vbn vdet peak_det
 Iinj 0 ld dc 0 ac 0
 
 * the same amplifier as a two-port with 50 ohm on both sides
@@ -41,7 +42,7 @@ R2 src2 rfout2 50
 Xboard2 vdd 0 port1 rfin2 ls2 ld2 board
 Xcore2 vdd 0 rfin2 ls2 ld2 rfout2 en fast vbn2 lna_core
 Xbank2 vdd 0 ld2 b0 b1 b2 b3 tank_bank
-Cdet2 ld2 0 50f  $ peak detector input and its wire-load estimate
+Xdet2 vdd 0 ld2 0 0 vbn2 vdet2 peak_det
 
 .control
 set num_threads=1

@@ -11,13 +11,14 @@ SOURCES := $(ROOT)/logic/cal_search_cosim.sv $(ROOT)/logic/cal_search.sv
 all: $(BUILD)/cal_search.so
 
 # vlnggen names its library after the first source ending in .v and gives ours a bare ".so", so we
-# build in a scratch folder and copy whichever library appears.
+# build in a scratch folder and copy whichever library appears. The copy is renamed into place,
+# because overwriting a library that a running ngspice has mapped can crash that run.
 $(BUILD)/cal_search.so: $(SOURCES)
 	rm -rf $(BUILD)/vlnggen
 	mkdir -p $(BUILD)/vlnggen
 	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cal_search_cosim $(SOURCES)
-	find $(BUILD)/vlnggen -maxdepth 1 -name '*.so' -exec cp {} $@ \;
-	test -f $@
+	find $(BUILD)/vlnggen -maxdepth 1 -name '*.so' -exec cp {} $@.new \;
+	mv $@.new $@
 
 check: $(BUILD)/tb_cal_search.vvp
 	cd $(BUILD) && vvp -n tb_cal_search.vvp > tb_cal_search.log; cat tb_cal_search.log

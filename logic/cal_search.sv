@@ -1,11 +1,12 @@
 // Tank calibration search for the 920 MHz LNA.
 //
 // After reset release, and whenever en is 1 and cal_bypass is 0, we hold the bias in fast charge for
-// 32 clocks and then step the bank through codes 0 to 15, 8 clocks a code. For each code the free
-// track-and-hold samples the detector, the comparator is strobed against the held best, and the code
-// is kept when the free side wins, after which the pointer turns to that side. After code 15 the best
-// code is held with done set until rst_n is asserted, and a drop of en or a rise of cal_bypass before
-// that sends the search back to idle.
+// 32 clocks with both track-and-holds following the detector, and then step the bank through codes
+// 0 to 15, 8 clocks a code. For each code the free track-and-hold samples the detector, the
+// comparator is strobed against the held best, and the code is kept when the free side wins, after
+// which the pointer turns to that side. After code 15 the best code is held with done set until
+// rst_n is asserted, and a drop of en or a rise of cal_bypass before that sends the search back to
+// idle.
 
 `timescale 1ns / 1ps
 
@@ -121,8 +122,10 @@ module cal_search (
   // Outputs are decoded from the next state and registered, so that no decode glitch reaches the
   // analog drivers.
   wire       searching_next = (state_next == Search);
+  wire       settling_next  = (state_next == Settle);
   wire [2:0] phase_next     = count_next[2:0];
   logic      track_window;
+  logic      track_both;
   logic      fast_hold;
 
   always_ff @(posedge clk or negedge core_rst_n)
@@ -138,6 +141,7 @@ module cal_search (
       det_rst      <= 1'b0;
       strobe       <= 1'b0;
       track_window <= 1'b0;
+      track_both   <= 1'b0;
     end else begin
       state        <= state_next;
       count        <= count_next;
@@ -147,19 +151,22 @@ module cal_search (
                     : searching_next     ? count_next[6:3] : 4'd0;
       done         <= (state_next == Done);
       fast_hold    <= (state_next == Idle) || (state_next == Settle);
-      det_en       <= (state_next == Settle) || searching_next;
+      det_en       <= settling_next || searching_next;
       det_rst      <= searching_next && (phase_next == 3'd0);
       strobe       <= searching_next && (phase_next == 3'd6);
-      track_window <= searching_next && (phase_next >= 3'd1) && (phase_next <= 3'd5);
+      track_window <= (searching_next && (phase_next >= 3'd1) && (phase_next <= 3'd5))
+                    || (settling_next && (count_next <= 7'(SettleClocks - 3)));
+      track_both   <= settling_next;
     end
 
   // Close the free side on the falling edge in the middle of phase 5, two and a half clocks ahead
-  // of the next det_rst.
+  // of the next det_rst. The settle phase closes both sides with the same spacing ahead of code 0.
   logic track_close;
 
   always_ff @(negedge clk or negedge core_rst_n)
     if (!core_rst_n) track_close <= 1'b0;
-    else             track_close <= (state == Search) && (phase == 3'd5);
+    else             track_close <= ((state == Search) && (phase == 3'd5))
+                                  || ((state == Settle) && (count == 7'(SettleClocks - 3)));
 
   wire track = track_window && !track_close;
 
@@ -167,7 +174,9 @@ module cal_search (
   // the synchronised reset directly.
   assign fast = fast_hold || !core_rst_n;
 
-  assign trk_a = track && ptr;
-  assign trk_b = track && !ptr;
+  // Both holds start the search charged to the detector's level, because a discharged hold pulls
+  // vdet down at its first track and leaves codes 0 and 1 held low.
+  assign trk_a = track && (ptr || track_both);
+  assign trk_b = track && (!ptr || track_both);
 
 endmodule

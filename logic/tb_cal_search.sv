@@ -7,6 +7,11 @@ module tb_cal_search;
   localparam real Period = 10.0;
   localparam real Tolerance = 0.05;
 
+  // A hold acquires with a time constant, so a step from 0 V leaves about 15 mV after one track
+  // window, as a discharged 1.5 pF hold does on the transistors.
+  localparam real AcquireTau = 13.5;
+  localparam real TrackStep = 0.5;
+
   logic       clk = 1'b0;
   logic       rst_n;
   logic       en = 1'b0;
@@ -29,15 +34,25 @@ module tb_cal_search;
 
   always @* vdet = (det_en && !det_rst) ? level[code] : 0.0;
 
-  always #0.5 begin
-    if (trk_a) vhold_a = vdet;
-    if (trk_b) vhold_b = vdet;
+  initial begin
+    vhold_a = 0.0;
+    vhold_b = 0.0;
+  end
+
+  always #(TrackStep) begin
+    if (trk_a) vhold_a = vhold_a + (vdet - vhold_a) * (1.0 - $exp(-TrackStep / AcquireTau));
+    if (trk_b) vhold_b = vhold_b + (vdet - vhold_b) * (1.0 - $exp(-TrackStep / AcquireTau));
   end
 
   always @(posedge strobe) if (!force_cmp) #1 cmp = (vhold_a > vhold_b);
 
   task automatic set_levels(input int peak, input real slope);
-    for (int i = 0; i < 16; i++) level[i] = 0.1 - slope * ((i > peak) ? i - peak : peak - i);
+    for (int i = 0; i < 16; i++) level[i] = 0.4 - slope * ((i > peak) ? i - peak : peak - i);
+  endtask
+
+  task automatic discharge_holds;
+    vhold_a = 0.0;
+    vhold_b = 0.0;
   endtask
 
   task automatic expect_true(input bit condition, input string what);
@@ -65,7 +80,28 @@ module tb_cal_search;
     end
   endtask
 
+  // settle phase: both sides track and close together, 2.5 clocks ahead of code 0's det_rst
+  real settle_close;
+  bit  settle_seen = 1'b0;
+
+  always @(negedge trk_a)
+    if (dut.state == dut.Settle) begin
+      settle_close = $realtime;
+      settle_seen  = 1'b1;
+      expect_true(!trk_b, "both sides close together at the end of the settle phase");
+      expect_true(vhold_a > 0.99 * level[0] && vhold_b > 0.99 * level[0],
+                  $sformatf("holds at %0.4f and %0.4f V after the settle phase, detector at %0.4f V",
+                            vhold_a, vhold_b, level[0]));
+    end
+
   always @(posedge det_rst) begin
+    if (settle_seen) begin
+      settle_seen = 1'b0;
+      expect_true($realtime - settle_close > 2.5 * Period - Tolerance
+                  && $realtime - settle_close < 2.5 * Period + Tolerance,
+                  $sformatf("settle tracking closes %0.2f ns before the first det_rst",
+                            $realtime - settle_close));
+    end
     reset_rise = $realtime;
     if (watch_edges) pulse_count++;
   end
@@ -73,29 +109,29 @@ module tb_cal_search;
   always @(posedge strobe) check_offset(6 * Period, "strobe rise");
   always @(negedge strobe) check_offset(7 * Period, "strobe fall");
 
-  always @(posedge trk_a) begin
+  always @(posedge trk_a) if (dut.state != dut.Settle) begin
     check_offset(1 * Period, "trk_a rise");
     if (watch_edges && expected_ptr !== 1'b1) begin
       edge_errors++;
       $display("FAIL at %0.2f ns: trk_a opened while a holds the best", $realtime);
     end
   end
-  always @(posedge trk_b) begin
+  always @(posedge trk_b) if (dut.state != dut.Settle) begin
     check_offset(1 * Period, "trk_b rise");
     if (watch_edges && expected_ptr !== 1'b0) begin
       edge_errors++;
       $display("FAIL at %0.2f ns: trk_b opened while b holds the best", $realtime);
     end
   end
-  always @(negedge trk_a) check_offset(5.5 * Period, "trk_a fall");
-  always @(negedge trk_b) check_offset(5.5 * Period, "trk_b fall");
+  always @(negedge trk_a) if (dut.state != dut.Settle) check_offset(5.5 * Period, "trk_a fall");
+  always @(negedge trk_b) if (dut.state != dut.Settle) check_offset(5.5 * Period, "trk_b fall");
 
   // Follow the pointer from the comparator's answer at each decision.
   always @(posedge clk)
     if (watch_edges && dut.state == dut.Search && dut.phase == 3'd7)
       if (dut.test_code == 4'd0 || cmp == expected_ptr) expected_ptr <= !expected_ptr;
 
-  always @(posedge clk) if (trk_a && trk_b) expect_true(1'b0, "both sides track");
+  always @(posedge clk) if (trk_a && trk_b && dut.state != dut.Settle) expect_true(1'b0, "both sides track");
 
   task automatic release_reset(output real release_time);
     #(0.3);
@@ -162,7 +198,8 @@ module tb_cal_search;
     edge_errors = 0;
     release_reset(start);
     #(3.5 * Period);
-    expect_true(fast && det_en && !det_rst && code == 4'd0, "settle with fast and det_en");
+    expect_true(fast && det_en && !det_rst && code == 4'd0 && trk_a && trk_b,
+                "settle with fast, det_en and both sides tracking");
     expect_done(start, 9, "peak at 9");
     watch_edges = 1'b0;
     expect_true(pulse_count == 16, $sformatf("%0d det_rst pulses", pulse_count));
@@ -212,11 +249,18 @@ module tb_cal_search;
     start = $realtime;
     expect_done(start, 12, "cal_bypass raised at code 11");
 
-    // peaks at the ends of the range
+    // peaks at the ends of the range, from discharged holds as at power-up
     apply_reset;
     set_levels(0, 0.008);
+    discharge_holds;
     release_reset(start);
     expect_done(start, 0, "peak at 0");
+
+    apply_reset;
+    set_levels(1, 0.008);
+    discharge_holds;
+    release_reset(start);
+    expect_done(start, 1, "peak at 1");
 
     apply_reset;
     set_levels(15, 0.008);
