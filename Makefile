@@ -1,9 +1,11 @@
 # vio-tuned-rfid-lna
 CONFIG := signoff/rfid_lna.toml
+CORE := signoff/core.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all cal rf samplers logic logic-check test meas clean
+.PHONY: all layout devices plots cal rf samplers crossings logic logic-check test meas clean
 
 all: cal
 
@@ -14,43 +16,43 @@ $(STAMP): requirements.txt
 logic:
 	$(MAKE) -C logic
 
+# lna_core and tank_bank into build/gds, from the script
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py
+
+# one device of each kind, drawn by the same primitives, through DRC and LVS
+devices:
+	$(KLAYOUT_PYTHON) layout/draw_core.py --devices --out build/gds/devices
+	signoff run layout/devices/devices.toml --only drc,lvs --out build/devices
+
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py lna_core tank_bank
+
 logic-check:
 	$(MAKE) -C logic check
 
 # whole circuit at typical
-cal: $(STAMP) logic
+cal: $(STAMP) logic layout
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 
-rf: $(STAMP)
+rf: $(STAMP) layout
 	signoff sim $(CONFIG) rf --corner tt
 
-samplers:
-	@set -e; corner=$(or $(CORNER),tt); seed=$(SEED); run=build/samplers; \
-	case $$corner in \
-	  tt) section=tt; vdd=1.8; temp=27 ;; \
-	  ss_cold) section=ss; vdd=1.7; temp=-40 ;; \
-	  ff_hot) section=ff; vdd=1.9; temp=85 ;; \
-	  *) echo "samplers: unknown corner $$corner" >&2; exit 1 ;; \
-	esac; \
-	if [ -n "$$seed" ]; then section=$${section}_mm; fi; \
-	if [ "$$corner" != tt ] || [ -n "$$seed" ]; then run=build/samplers/$$corner$${seed:+_seed$$seed}; fi; \
-	mkdir -p $$run; \
-	printf 'set ngbehavior=hsa\n' > $$run/.spiceinit; \
-	if [ -n "$$seed" ]; then printf 'set no_droop\n' >> $$run/.spiceinit; fi; \
-	{ printf '.lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice %s\n' $$section; \
-	  printf '.temp %s\n.param vdd=%s\n' $$temp $$vdd; \
-	  if [ -n "$$seed" ]; then printf '.option seed=%s\n' $$seed; fi; } > $$run/corner.spice; \
-	cd $$run; \
-	ngspice -b $(CURDIR)/benches/samplers.sp > samplers.log 2>&1 || { tail -20 samplers.log; exit 1; }; \
-	ngspice -b $(CURDIR)/benches/comparator_noise.sp > comparator_noise.log 2>&1 || { tail -20 comparator_noise.log; exit 1; }; \
-	$(PYTHON) $(CURDIR)/benches/samplers_post.py $${seed:+--no-droop} samplers.log comparator_noise.log
+# CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep
+samplers: $(STAMP)
+	$(PYTHON) -m benches.samplers_run --corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)) $(if $(SEEDS),--seeds $(SEEDS))
+
+# each block's shortest bench at the crossings, outside CI, into build/crossings/summary.md
+crossings: $(STAMP) logic layout
+	$(PYTHON) -m benches.crossings
 
 meas: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-test: $(STAMP) logic
+test: $(STAMP) logic layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C logic check
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 clean:

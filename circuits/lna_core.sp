@@ -8,13 +8,9 @@ XCin3 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ DC block
 XCin4 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ DC block
 XCin5 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ DC block
 XCin6 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ DC block
-XCe g1 ls sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  $ sets Ct near 1.35 pF, input Q 1.3
+XCe g1 ls sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4  $ with Cgs1 and the drawn gate wiring, Ct near 1.33 pF and input Q 1.3
 XM1 mid g1 ls vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40 ad=11.6 as=12.18 pd=80 ps=84  $ wide for gm at ss_hot, Ce sets Ct
 XM2 ld cg mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=5.8 as=6.4 pd=40 ps=44  $ wide for M1 headroom
-Cw_g1 g1 vss 5f  $ wire-load estimate
-Cw_mid mid vss 5f  $ wire-load estimate
-Cw_ld ld vss 10f  $ wire-load estimate
-Cw_out rfout vss 5f  $ wire-load estimate
 
 * output coupling
 XCout1 ld rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 3.6 pF, small loss into 2 kohm
@@ -28,7 +24,7 @@ XCcg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ cascode gate decoupling
 XMen top enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=16 ps=24  $ enable, small drop
 XRref1 top cg vss sky130_fd_pr__res_high_po_0p69 l=3.95  $ with Rref2 sets the 1:20 reference
 XRref2 cg vbn vss sky130_fd_pr__res_high_po_0p69 l=5.5  $ puts cg near 1.4 V for swing at ld
-XM3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.05 nf=2 ad=0.44 as=0.88 pd=3.05 ps=6.1  $ 1:20 at the operating drain voltages
+XM3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.05 nf=2 ad=0.44 as=0.88 pd=3.05 ps=6.1  $ 1:20 at the operating drain voltages, 2 um fingers track no better and need 30% more Iref
 XRb vbn g1 vss sky130_fd_pr__res_high_po_0p35 l=18  $ about 20 kohm, isolates the reference noise
 XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ reference decoupling
 XMoff vbn enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds M1 off when disabled

@@ -1,10 +1,11 @@
 * tank_bank
 .subckt tank_bank vdd vss ld b0 b1 b2 b3
-Cw_ld ld vss 15f  $ wire-load estimate, bank routing
 
 * fixed part
 XCd1 ld vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ centres code 7 on 920 MHz with Ld 8 nH
-XCd2 ld vss sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82  $ trim of the fixed part
+XCd2 ld vss sky130_fd_pr__cap_mim_m3_1 w=17.69 l=17.69  $ trim on the extracted core, two spare codes at each end
+XCsp ld vss sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28  $ array unit left spare, paired with bit 0 about the array's centre
+* The ring of 20 dummy units around the array ties both plates to vss, so LVS drops them and they are not listed.
 
 * bit 0
 XC0_0 ld s0 sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28  $ unit, 1.2% step at code 0
