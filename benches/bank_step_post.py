@@ -24,7 +24,7 @@ def main():
         return 1
 
     centres = np.array(centres)
-    steps = 100 * np.abs(np.diff(centres)) / (0.5 * (centres[:-1] + centres[1:]))
+    steps = tank.steps_pct(centres)
     print("code  centre_mhz  step_pct")
     for code in CODES:
         step = f"{steps[code - 1]:8.2f}" if code else ""

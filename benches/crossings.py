@@ -117,7 +117,7 @@ def main():
         results = dict(pool.map(run, jobs))
 
     lines = ["# Crossings", "",
-             "Each block's shortest bench, once, on the schematic. Made by `make crossings`.", "",
+             "Each block's shortest bench, once, with lna_core and tank_bank extracted as in signoff/rfid_lna.toml. Made by `make crossings`.", "",
              "| crossing | process | vdd | temp | res, cap |", "|---|---|---|---|---|"]
     for corner, (process, vdd, temp, rc) in corners.CROSSINGS.items():
         lines.append(f"| {corner} | {process} | {vdd} V | {temp} C | {rc} |")

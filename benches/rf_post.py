@@ -53,7 +53,7 @@ def main():
     worst_s11 = pick.worst(s11, "max")[1]
     worst_mu = pick.worst(mu, "min")[1]
     centres = np.array([centre[code] for code in CODES])
-    steps = 100 * np.abs(np.diff(centres)) / (0.5 * (centres[:-1] + centres[1:]))
+    steps = tank.steps_pct(centres)
 
     print("code  centre_mhz  gain_db  s11_db  mu_min  nf_db")
     for code in CODES:

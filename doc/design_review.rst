@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading the requirements and the plan and
-working concrete cases by hand. No simulation was run for the review itself. The table keeps each
-fault that was found, how the plan now avoids it, and the run or test that shows it. Where that
-run belongs to the corner and mismatch work that is not done yet, the table says so.
+working concrete cases by hand. No simulation was run for the review itself. Rows R12 to R17 come
+from a second reading of the first working circuit, and R18 to R26 from the plan for the layout,
+the model and the logic's sign-off. The table keeps each fault that was found, how the design now
+avoids it, and the run or test that shows it. Where that run belongs to work that is not done
+yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +49,8 @@ run belongs to the corner and mismatch work that is not done yet, the table says
      - The detector is AC-coupled and biased so that vdet rests near 0.3 V (0.29 to 0.40 V with
        the tone at tt and ss_cold). Small NMOS switches with half-size dummies and a PMOS
        comparator pair.
-     - ``make samplers`` at tt, ss_cold and ff_hot, and the ``cal`` rows at every corner. The
-       crossing runs belong to the corner work.
+     - ``make samplers`` at tt, ss_cold and ff_hot, and the ``cal`` rows at every corner, and the
+       samplers bench at the four crossings of ``make crossings``.
    * - R5
      - With the mirror current 22% low at ss_hot, gm falls and the noise figure reaches about
        3.5 dB before extraction.
@@ -103,3 +105,119 @@ run belongs to the corner and mismatch work that is not done yet, the table says
      - The ``centre_en_late`` row of our configuration runs the ``cal`` bench with en raised
        300 ns after reset release at tt, ss_cold and ss_hot. Without the settle phase that bench
        locked a code 7.1% off at ss_cold (design notes).
+   * - R12
+     - Both hold capacitors start the search at 0 V. At the first track of each side vdet sags
+       and recovers only partly by the track close, so codes 0 and 1 are held 10 to 15 mV low
+       and a later code wins where the right code is 0 or 1.
+     - costs centre accuracy where the right code is 0 or 1
+     - Both sides track vdet through the settle phase and close together on the falling edge
+       2.5 clocks before code 0's detector reset, the spacing of every code.
+     - The ``centre_ld_high`` row of our configuration runs ``cal`` with Ld 5% high (8.4 nH), so
+       that code 0 is right at ss_cold and ss_hot. Without the fix the same bench at ss_cold
+       locked code 2, 2.15% off, and with it code 0 at 0.21% (schematic core, design notes). The
+       development testbench of the search checks the tracking and finds peaks at codes 0 and 1
+       from discharged holds.
+   * - R13
+     - ``rf`` loaded ld with 50 fF in place of the detector, so its centres lay 0.55% below those
+       of ``cal`` and its figures missed the next stage.
+     - its figures miss the next stage
+     - ``rf`` carries peak_det on ld with det_en and det_rst low, as after done.
+     - The ``rf`` bench. Code 7 now lies at 925.2 MHz against 924.7 MHz in ``cal`` (schematic
+       core), and S11 and the noise figure did not move.
+   * - R14
+     - Neighbouring codes near the peak differ by a few millivolts at the detector, and the
+       nearest code centred more than 3% off was held 13 to 19 mV below the best, against 3
+       sigma of the comparator's threshold. The margin was measured nowhere.
+     - risk to the centre rows under mismatch
+     - The ``cal`` post script prints each code's held level at its strobe, each code's centre
+       from an AC run after done, and ``offset_margin_mv``. ``make samplers`` runs 20 seeds and
+       the passive corners (sigma 2.82 mV).
+     - The ``detector_margin`` row of our configuration (8.5 mV, 3 sigma) at every corner. It is
+       met at the five corners and missed at two crossings, which stand in the pending list.
+   * - R15
+     - The noise figure at ss_hot was 3.20 dB on the schematic, 0.3 dB inside the limit before
+       any wiring, and the extraction adds gate-node capacitance.
+     - risk to the nf row on extraction
+     - Ce and Lg were re-centred for the drawn gate node (below). The margin left on extraction
+       and with the estimated resistances is over 0.2 dB, so M1's current was not raised.
+     - The ``rf`` bench at ss_hot on the extracted core (nf row), and the estimate run of R20.
+   * - R16
+     - The bank used code 14 of 15 at the cap-low corners, and extraction adds 0.2 to 0.3 pF on
+       ``ld``, two or three codes.
+     - risk to the centre rows on extraction
+     - The fixed part was trimmed again on the extracted core and bank (Cd2 from 21.82 to
+       17.69 um, one unit moved into the array as the spare). The search finds code 2 at ss and
+       14 at ff and at the cap-low crossings, so at least one code stays spare at each end.
+     - ``rf`` prints ``centre_low_mhz`` and ``centre_high_mhz`` at every corner, and
+       ``make crossings`` prints them at the crossings.
+   * - R17
+     - Nothing said which blocks need a stability or start-up proof.
+     - the specification asks for them
+     - The LNA two-port is the only amplifier and its mu row covers it. The mirror and the
+       detector bias are resistor-fed diodes with a single operating point, so no block needs a
+       start-up circuit (design notes).
+     - The ``stability`` row at every corner, and every ``cal`` run, which ramps the supply from
+       0 V with en high.
+   * - R18
+     - Once a block is drawn, every bench simulates its extraction, so a slip planted in its
+       schematic alone changes only the LVS reference and no row moves.
+     - the fault check fails
+     - A circuit slip in a drawn block is planted in the schematic and the layout script
+       together, and the fault's build re-runs the script.
+     - The ``ce_half_side`` fault of ``rfid_lna.toml`` (Ce at half its side, caught by the s11
+       row) and the ``bank_strap_mirrored`` fault of ``core.toml`` (caught by LVS).
+   * - R19
+     - M3 drawn with M1's 2 um fingers fails LVS against 1.525 um, and moving the schematic to
+       2 um fingers drops M1's current.
+     - LVS or the bias current
+     - M3 keeps its 1.525 um fingers. The mirror ratio is set by the drain voltages (M1 at
+       0.38 V, M3 at 0.93 V), not by the finger width. Two 2 um fingers needed 30% more
+       reference current and tracked the corners no better (M1's ss_hot to tt current ratio
+       0.808 against 0.806).
+     - LVS of lna_core in ``core.toml``, and the nf and gain rows at every corner.
+   * - R20
+     - Capacitance-only extraction and the kit's model leave out M1's gate, contact and source
+       resistance, about 5 ohm in the input loop.
+     - risk to the nf row in silicon
+     - The gate is fed from both sides through rows of vias, the source through 126 diffusion
+       contacts. An estimate with 5.1 ohm at the gate and 2.0 ohm at the source is recorded in
+       the design notes.
+     - One ``rf`` run at ss_hot outside CI on the extracted core with those resistors added
+       (3.15 dB against 3.01 dB without them).
+   * - R21
+     - Cin's metal3 bottom plate adds about 0.1 pF on g1, which took S11 at ss_hot past -10 dB.
+     - S11 at ss_hot near -10 dB
+     - The plates were budgeted at 98 fF from the kit's metal3 area and fringe capacitance, Ce
+       was cut from 25.3 to 24.4 um and Lg to 22 nH on the schematic, then Ce to 23.4 um for
+       the extracted gate node (60 fF more from g1 to ls).
+     - The s11 and nf rows of ``rf`` on the extracted core, and the ``core_s11`` row of
+       ``core.toml``.
+   * - R22
+     - An RTL reset test cannot see a state register left out of reset.
+     - the logic rows pass a broken reset
+     - The reset test runs on the gate-level netlist.
+     - Not built yet. It belongs to the logic bench, which stands in the pending list.
+   * - R23
+     - The stock platform has only a typical Liberty and no derate hook.
+     - the flow stops
+     - The flow script sets the slow and fast Liberty files and applies the derate itself.
+     - Not built yet. It belongs to the flow script, which stands in the pending list.
+   * - R24
+     - The kit's KLayout device generators import gdsfactory, which is not installed.
+     - the layout cannot build in CI
+     - ``layout/draw_core.py`` draws the MOS, MIM and res_high_po devices as rectangles on the
+       kit's layers.
+     - ``make devices`` draws one device of each kind and passes DRC and LVS. CI builds the
+       blocks from the script before ``signoff run``.
+   * - R25
+     - The model's gate swing is 2Q times the port voltage, and a two-tone record must span
+       whole common periods.
+     - IIP3 6 dB optimistic
+     - Recorded for the model.
+     - Not built yet. It belongs to the model, which stands in the pending list.
+   * - R26
+     - In a 4 by 4 array, bit 0 and the spare unit cannot each sit on the centre.
+     - the common centroid as written
+     - Bit 0 and the spare unit form one pair, symmetric about the array's centre. Bits 1 to 3
+       are each symmetric on their own, and a ring of 20 dummy units surrounds the array.
+     - LVS of tank_bank in ``core.toml``, and the ``bank_step`` row on the extracted bank.

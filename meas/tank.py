@@ -49,3 +49,11 @@ def quality(freq, z):
     f_low = np.interp(half, [power[low], power[low + 1]], [freq[low], freq[low + 1]])
     f_high = np.interp(half, [power[high], power[high - 1]], [freq[high], freq[high - 1]])
     return peak(freq, z) / (f_high - f_low)
+
+
+def steps_pct(centres):
+    """Step between neighbouring codes' centres, in percent of their mean."""
+    centres = np.asarray(centres, dtype=float)
+    if len(centres) < 2:
+        raise ValueError("a step needs at least two centres")
+    return 100 * np.abs(np.diff(centres)) / (0.5 * (centres[:-1] + centres[1:]))

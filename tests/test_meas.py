@@ -125,3 +125,14 @@ def test_mu_of_unilateral_two_port():
 def test_mu_of_lossless_thru_is_one():
     s = np.array([[[0, 1], [1, 0]]], dtype=complex)
     assert rf.mu(s) == pytest.approx([1.0])
+
+
+def test_steps_in_both_orders():
+    rising = tank.steps_pct([900e6, 910e6, 930e6])
+    assert rising == pytest.approx([100 * 10 / 905, 100 * 20 / 920])
+    assert tank.steps_pct([930e6, 910e6, 900e6]) == pytest.approx(rising[::-1])
+
+
+def test_steps_need_two_centres():
+    with pytest.raises(ValueError):
+        tank.steps_pct([920e6])

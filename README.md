@@ -26,43 +26,79 @@ largest 920 MHz level, and the code is then frozen until the next reset.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet), simulated by `signoff run signoff/rfid_lna.toml` over the five corners of
-the specification and ten fixed mismatch seeds at tt. The column names the corner where the
-figure is worst.
+lna_core and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS
+(`signoff run signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates
+their capacitance-only extraction, while the detector, the samplers, the comparator, the
+multiplexer and the search stay schematic (transistors with junction areas and estimated wire
+loads). The figures below come from that run, in `.ci/run` on a fresh clone, on the five corners
+of the specification and ten fixed mismatch seeds at tt. The corner column names where each is
+worst. "extracted core" in the source column means lna_core and tank_bank extracted and the other
+blocks on the schematic, which signoff's own table calls "met on the schematic" because not every
+block is drawn.
 
-| row | specification | worst | corner | at tt |
+| row | specification | worst | corner | at tt | source |
+|---|---|---|---|---|---|
+| gain, port to mixer input at 920 MHz after calibration | 13 dB or more | 22.35 dB | ss_hot | 23.44 dB | extracted core |
+| noise figure, 50 ohm source (`.noise`) | 3.5 dB or less (stretch 2.5 dB at tt) | 3.01 dB | ss_hot | 1.91 dB | extracted core |
+| S11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.88 dB | ss_hot | -23.29 dB | extracted core |
+| tank centre after calibration | within 3% | 0.38% | ss_hot | 0.24% (code 7) | extracted core |
+| tank centre, ten mismatch seeds | within 3% | 2.20% | tt, sample 2 | | extracted core |
+| tank centre, enable raised after reset release | within 3% (own row) | 0.74% | ss_cold | 0.24% | extracted core |
+| tank centre, board inductor 5% high | within 3% (own row, ss only) | 0.35% | ss_hot | | extracted core |
+| detector margin over the comparator's 3 sigma | 8.5 mV or more (own row) | 9.05 mV | ss_hot | 11.78 mV | extracted core |
+| calibration done after reset release | 2 us or less | 1.625 us | every corner | 1.625 us | extracted core |
+| supply current after done | 4.4 mA or less at tt | | | 3.27 mA | extracted core |
+| tone gain of the whole circuit after done | 13 dB or more | 22.29 dB | ss_hot | 23.43 dB | extracted core |
+| Edwards-Sinsky mu, 0.1 to 5 GHz, all codes | 1 or more | 1.001 | tt | 1.001 | extracted core |
+| IIP3 from the model | -12 dBm or more | not measured | | | |
+
+`signoff/core.toml` adds one row on each drawn block alone:
+
+| row | bound | worst | corner | at tt |
 |---|---|---|---|---|
-| gain, port to mixer input at 920 MHz after calibration | 13 dB or more | 21.6 dB | ss_hot | 22.8 dB |
-| noise figure, 50 ohm source (`.noise`) | 3.5 dB or less (stretch 2.5 dB at tt) | 3.20 dB | ss_hot | 2.00 dB |
-| S11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.5 dB | ff_cold | -25.3 dB |
-| tank centre after calibration | within 3% | 0.51% | tt | 0.51% (code 7) |
-| tank centre, ten mismatch seeds | within 3% | 0.63% | tt, seed 4 | |
-| tank centre, enable raised after reset release | within 3% (own row) | 0.78% | ss_cold | 0.51% |
-| calibration done after reset release | 2 us or less | 1.625 us | every corner | 1.625 us |
-| supply current after done | 4.4 mA or less at tt | | | 3.27 mA |
-| tone gain of the whole circuit after done | 13 dB or more | 21.6 dB | ss_hot | 22.8 dB |
-| Edwards-Sinsky mu, 0.1 to 5 GHz, all codes | 1 or more | 1.002 | every corner | 1.002 |
-| IIP3 from the model | -12 dBm or more | not measured | | |
+| S11 of lna_core with one fixed MIM as its tank | -11 dB or less | -12.29 dB | ss_hot | -24.80 dB |
+| largest step of tank_bank on an 8 nH inductor | 1.5% or less | 1.37% | ss_cold | 1.33% |
 
 The tank centre is where the admittance at `ld` has no imaginary part, which is the frequency a
-search for the largest level finds. The peak of abs(Z) lies about 1% higher (933.6 MHz at tt).
+search for the largest level finds. The peak of abs(Z) lies about 0.9% higher (930.8 MHz at tt).
+The noise figure leaves out M1's gate and source resistance, which the extraction does not see.
+With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads 3.15 dB at ss_hot
+(one `rf` run outside CI, see the design notes).
+
+Two planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the
+checks catch a designer's slip:
+
+| fault | slip | caught by |
+|---|---|---|
+| `ce_half_side` | Ce drawn at half its side, in the schematic and the layout script together | the s11 row of `rf` |
+| `bank_strap_mirrored` | each bank switch strapped to the mirrored bit's units, in the layout script alone | LVS of tank_bank in `core.toml` |
+
+The layouts, made from the GDS by `make plots`:
+
+![tank_bank](doc/tank_bank.png)
+
+![lna_core](doc/lna_core.png)
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | builds the search for d_cosim and runs the whole circuit (`cal` bench) at tt, printing the found code, done time, centre error, gain and supply current |
-| `make test` | everything that CI runs: the pytest tests of the measurements, the development testbench of the search in Icarus, and `signoff run signoff/rfid_lna.toml` |
+| `make` | builds the search for d_cosim and the layout, then runs the whole circuit (`cal` bench) at tt, printing the found code, done time, centre error, gain, supply current and each code's held level |
+| `make test` | everything that CI runs: the pytest tests of the measurements, the development testbench of the search in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rfid_lna.toml` |
+| `make layout` | draws lna_core and tank_bank into build/gds |
+| `make devices` | draws one device of each kind with the same script and runs DRC and LVS on them |
+| `make plots` | renders the layouts into doc/ |
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
-| `make samplers` | the two track-and-holds and the comparator: decision threshold with kickback and pedestal at tt |
+| `make samplers` | the two track-and-holds and the comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`) |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 
 Both `make` and `make test` install the Python packages that they import (requirements.txt).
 
 ## Tools
 
 The project needs ngspice 45 (with d_cosim and `ngspice vlnggen`), Verilator 5, Icarus Verilog,
-g++ and make, Python 3.11 with numpy, spicelib and pytest, and the sky130A PDK under `$PDK_ROOT`.
+g++ and make, Python 3.11 with numpy, spicelib and pytest, KLayout with its Python module (named
+by `$PYTHON_EXE`), Magic and Netgen, and the sky130A PDK under `$PDK_ROOT`.
 Sign-off is the machine's `signoff` command. Its last line is the verdict, and only SIGNOFF PASS
 is signed off.
 
@@ -70,8 +106,8 @@ is signed off.
 
 `signoff/pending` lists every row that is not met and every part of the specification that is not
 built yet, each with its reason. At present the Verilog-A model, the logic's sign-off bench and
-flow, the layout of lna_core and tank_bank with its extraction, the planted faults and the
-datasheet are still to come, so `signoff run` ends in SIGNOFF OPEN.
+flow, their two planted faults and the datasheet are still to come, and the detector margin misses
+its own bound at two crossings outside CI, so `signoff run` ends in SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -81,6 +117,7 @@ datasheet are still to come, so `signoff run` ends in SIGNOFF OPEN.
 | logic/ | `cal_search.sv`, its d_cosim wrapper, a development testbench and their Makefile |
 | benches/ | the ngspice decks and their post scripts |
 | meas/ | Python measurements on ngspice raw files (S-parameters, noise figure, tank centre, worst-code pick) |
-| signoff/ | the configuration, the copy of the locked limits and the list of open items |
-| tests/ | pytest tests, and `cases/` with the decks that they run |
-| doc/ | design review and design notes |
+| layout/ | `draw_core.py`, which draws lna_core and tank_bank, the device test cells and the plot script |
+| signoff/ | the configurations (`rfid_lna.toml` for every row, `core.toml` for the drawn blocks), the copy of the locked limits and the list of open items |
+| tests/ | pytest tests, `cases/` with the decks that they run, and `faults/` with the planted faults |
+| doc/ | design review, design notes and the layout pictures |

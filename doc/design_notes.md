@@ -1,7 +1,9 @@
 # Design notes
 
-These notes keep what went wrong on the way to the first working circuit, why, and what we
-changed. Figures name the run that made them. All runs are on the schematic.
+These notes keep what went wrong on the way to the working circuit and its layout, why, and what
+we changed. Figures name the run that made them. Runs before the layout section are on the
+schematic. Since lna_core and tank_bank were drawn, `signoff/rfid_lna.toml` simulates their
+capacitance-only extraction in every bench, and the other blocks stay schematic.
 
 ## Design failures
 
@@ -65,10 +67,85 @@ Verilator starts every flop at zero, so a flop that is set by reset never saw a 
 For `.sv` sources vlnggen names its library `.so`. The logic Makefile builds in a scratch folder
 and copies whatever library appears to `build/logic/cal_search.so`.
 
+## Layout of lna_core and tank_bank
+
+`layout/draw_core.py` draws both blocks with klayout.db as plain rectangles on the kit's layers,
+because the kit's KLayout device generators need gdsfactory. Before the blocks were drawn,
+`make devices` drew one nfet, pfet, MIM and res_high_po of the sizes the blocks use and passed
+DRC (the kit's KLayout deck and Magic's full rules) and LVS on each. `signoff/core.toml` checks
+both blocks on every CI run.
+
+| block | area | extracted wiring | own row |
+|---|---|---|---|
+| lna_core | 14430 um2 | 1211 fF | S11 alone, one fixed MIM as its tank |
+| tank_bank | 9104 um2 | 475 fF | largest step on an 8 nH inductor |
+
+### Failures met while drawing
+
+- The first bank had five metal2 tracks under every column and 85 um bars, so the switch node
+  of bit 0 carried 78 fF against its single 84 fF unit. Neighbouring steps came out 0.85% and
+  1.39%. Each track now runs only where its bit has units, the bars are short and thin, and bit
+  0's resistor sits nearest the array. That node fell to 27 fF.
+- Magic refuses via2 under a capm (capm.8), so each unit's bottom plate is reached through a
+  tab below it.
+- Metal4 wider than 3 um needs 0.4 um of space (met4.5). The `ld` straps broke it against the
+  dummy ring and are now 1.4 um wide, centred on the gaps between dummies.
+- mcon enclosure by metal1 failed on the 2 um fingers (m1.4, m1.5) until the contacts were kept
+  inside the metal1 column.
+- In lna_core a metal3 tab from the vss plate overlapped the via of the cg riser, which LVS
+  found as cg shorted to vss. Every MIM connection now drops at a riser of its own.
+- A 0.02 um gap in nsdm between M1 and its dummies (nsdm.1) was bridged.
+- Other metal3 must stay 1.2 um from a MIM bottom plate (capm.2b), which sets M1's row 2.2 um
+  above Ce.
+- The first gate straps of M1 had one via1 each, about 6.5 ohm of gate resistance by hand
+  estimate. Longer via rows and larger stacks cut it to about 4.9 ohm.
+
+### Matching the drawn gate node
+
+Cin's six metal3 bottom plates sit on g1. From the area and fringe coefficients of metal3 to
+substrate in Magic's technology file (12.37 aF/um2 and 40.99 aF/um), six 30.4 um plates add
+98 fF, so the schematic's g1 wire load went from 5 to 110 fF. S11 at ss_hot then read -9.6 dB.
+Cutting Ce from 25.3 to 24.4 um and Lg from 22.1 to 22 nH brought it back on the schematic.
+The extraction then added 101 fF from g1 to vss and 60 fF from g1 to ls, the latter in parallel
+with Ce, and S11 at ss_hot fell to -9.5 dB. Ce at 23.4 um re-centred it (-11.9 dB). A smaller
+Cin was tried and dropped, because five units needed Lg at 22.9 nH for -11.7 dB. Ce is the
+strongest lever on the noise figure at ss_hot (3.36 dB at 25.3 um against 2.87 dB at 23.0 um
+for the same S11), and we stopped at an input Q of about 1.3 to keep IIP3 in reach.
+
+### Bank trim on the extracted core
+
+Extraction added about 0.25 pF on `ld`, mostly about 5 fF per unit between `ld` and the bottom
+plates, so the best code fell from 7 to 3 at tt. Cd2 went from 21.82 um to 17.69 um (one unit
+also moved into the array as the spare), which puts the code of highest gain in `rf` at 7 at
+tt, 2 at ss and 13 at ff. The search itself finds 7, 2 and 14, so at least one code stays spare
+at each end, and the cap-low crossings also use code 14. The trim was taken from `rf` at the
+five corners for Cd2 of 17.69, 16.5 and 15.5 um on a scratch copy. The smaller fixed part makes
+each unit a larger share of the tank, so the largest step in `rf` is 1.29% at ss_hot against the
+plan's 1.2%.
+
+### Resistance that the extraction leaves out
+
+The extraction is capacitance only and the kit's model has no gate resistance. From the drawn
+layout M1 has about 5.1 ohm at the gate (poly 1.34, poly necks 1.0, 100 poly contacts 1.52, vias
+and metal 0.9) and 2.0 ohm at the source (126 diffusion contacts 1.47, vias and straps 0.5).
+One `rf` run at ss_hot outside CI, on the extracted core with those resistors added, gave a
+noise figure of 3.15 dB against 3.01 dB without them, and S11 of -11.4 dB. This is an
+estimate. The margin to the specification's 3.5 dB stays above 0.2 dB, so M1's current was not
+raised.
+
+### M3 finger width
+
+M3 keeps its two fingers of 1.525 um. The mirror ratio is set by the drain voltages (M1 at
+0.38 V, M3 at 0.93 V give 20.5:1 against 26:1 by width), not by finger width. Two 2 um fingers
+needed about 30% more reference current for the same M1 current and tracked the corners no
+better (M1's ss_hot to tt current ratio 0.808 against 0.806).
+
 ## Rows still missed
 
-No row that has a bench is missed at any corner. The rows of the model, the logic bench and the
-flow have no bench yet and stand in `signoff/pending`.
+Every row that has a bench is met at the five corners and ten mismatch seeds, on the extracted
+core. Our `detector_margin` row is missed at two crossings, which run outside CI (below), and
+stands in `signoff/pending`. The rows of the model, the logic bench and the flow have no bench
+yet and stand there too.
 
 ## Budgets missed
 
@@ -76,12 +153,14 @@ Some budgets of the plan are missed, though the rows that they serve are met:
 
 | budget | plan | reached | note |
 |---|---|---|---|
-| gain at the best code | 19 dB | 22.8 dB at tt | M1 is wide and biased for noise at ss_hot, so the tone at `ld` is 190 to 310 mV rather than 140 to 180 mV |
-| S11 at the corners | -12 dB | -11.5 dB at ff_cold | Re(Zin) moves from about 38 ohm at ss_hot to 70 ohm at ff_cold with the MIM spread |
-| mu | 1.2 | 1.002 | the minimum sits at 0.1 and 5 GHz, where the two-port is nearly lossless and mu is about 1/abs(S22) |
+| gain at the best code | 19 dB | 23.4 dB at tt | M1 is wide and biased for noise at ss_hot, so the tone at `ld` is 190 to 310 mV rather than 140 to 180 mV |
+| S11 at the corners | -12 dB | -11.9 dB at ss_hot | Re(Zin) moves with the MIM spread while gm moves the other way |
+| mu | 1.2 | 1.001 | the minimum sits at 0.1 and 5 GHz, where the two-port is nearly lossless and mu is about 1/abs(S22) |
 | detector gain | 0.85 | 0.33 (absolute), 0.56 (incremental) | rectification loss of the follower in subthreshold, which the larger tone makes up for |
-| comparator offset | sigma 0.7 mV | sigma 2.2 mV, five seeds | threshold including pedestal and kickback mismatch, 15 um2 pair (see above) |
+| comparator offset | sigma 0.7 mV | sigma 2.82 mV, 20 seeds | threshold including pedestal and kickback mismatch, 15 um2 pair (see above) |
 | comparator noise | not budgeted | 0.24 mV rms at tt, 0.28 mV at ff_hot | estimate from `.noise` of the input pair at the start of evaluation, over 1/(2 t_int) |
+| bank step | 1.2% | 1.29% at ss_hot | the fixed part was trimmed down on the extracted core, so each unit is a larger share of the tank |
+| CPU time of one `cal` run | 4 minutes | 6.1 minutes | extracted core and bank (below) |
 
 ## R8: reset released together with enable
 
@@ -120,19 +199,111 @@ copy. The edits were not kept.
 
 ## Samplers and comparator
 
-`make samplers` (schematic, five mismatch seeds for the offset) gives:
+`make samplers` runs the two track-and-holds and the comparator with the kit's passive corners
+(res and cap high with ss, low with ff), built the same way as signoff builds its corners.
+`make samplers SEEDS=20` gives a decision threshold of -0.15 mV mean and 2.82 mV sigma over
+20 mismatch seeds at tt, so 3 sigma is 8.44 mV.
 
 | corner | threshold | pedestal | droop over 1.4 us | comparator noise (estimate from `.noise`) |
 |---|---|---|---|---|
 | tt | -0.29 mV | -0.41 mV | 2 uV | 0.24 mV rms |
-| ss_cold | -0.22 mV | -0.44 mV | 11 uV | 0.21 mV rms |
-| ff_hot | -0.39 mV | -0.41 mV | 4 uV | 0.28 mV rms |
+| ss_cold | -0.24 mV | -0.36 mV | 10 uV | 0.21 mV rms |
+| ss_hot | -0.31 mV | -0.17 mV | -1 uV | 0.27 mV rms |
+| ff_cold | +0.07 mV | -0.69 mV | 11 uV | 0.20 mV rms |
+| ff_hot | -0.35 mV | -0.48 mV | 6 uV | 0.28 mV rms |
 
-These corners take the ss and ff transistor sections only, without the passive corners.
+The comparator decides 0.21 to 0.48 ns after the strobe.
+
+## Discharged holds at codes 0 and 1
+
+Both hold capacitors used to start the search at 0 V, so the first track of each side pulled
+vdet down and codes 0 and 1 were held about 10 mV low. The search now keeps both sides tracking
+through the settle phase and closes them together 2.5 clocks before code 0's detector reset.
+The `cal_ld_high` bench shows the case with a board inductor 5% high (8.4 nH), where code 0 is
+the right one at the cap-high corners. On the schematic core at ss_cold, a copy of the search
+without the fix locked code 2 (2.15% off, codes 0, 1 and 2 held at 0.426, 0.425 and 0.431 V),
+and with the fix code 0 (0.21%, held at 0.436, 0.435 and 0.432 V). The `centre_ld_high` row
+checks it at ss_cold and ss_hot on every CI run. Without the fix the centre still falls inside
+3%, so the loss is in accuracy, not in the row.
+
+## Detector in the rf bench
+
+`rf` now loads `ld` with the real peak_det (disabled, as after done) in place of 50 fF. On the
+schematic core the centres rose about 0.5% (code 7 at 925.2 MHz, against 924.7 MHz in `cal`),
+the gain fell 0.04 to 0.07 dB, and S11 and the noise figure did not move.
+
+## Detector margin over the comparator's offset
+
+The `cal` post script reads every code's held level at its strobe and every code's centre from
+an AC run after done, and prints `offset_margin_mv`, the best code's level less the highest level
+of any code centred more than 3% from the carrier. Its row asks for 3 sigma of the samplers'
+threshold (8.5 mV). On the extracted core (`signoff sim signoff/rfid_lna.toml cal`):
+
+| corner | found code | far code | margin |
+|---|---|---|---|
+| tt | 7 (0.24%) | 4 (3.23%) | 11.78 mV |
+| ss_cold | 2 (0.36%) | 5 (3.04%) | 10.27 mV |
+| ss_hot | 2 (0.38%) | 5 (3.02%) | 9.05 mV |
+| ff_cold | 14 (0.32%) | 9 (3.95%) | 20.58 mV |
+| ff_hot | 14 (0.30%) | 10 (3.00%) | 9.16 mV |
+
+The margin is set by whichever code lands just past 3%, so it jumps between corners. Three
+changes to raise the detector's slope were tried in a scratch deck, measured as the step of the
+held level between neighbouring codes at tt: half the bleed current (9.99 to 10.51 mV), the
+follower, reset follower and replica bodies tied to their sources, which needs a deep n-well
+(11.04 mV), and both together (11.47 mV, and +7% at the ff rc-high crossing). The follower's
+incremental gain of about 0.57 limits the slope, and the gain was too small for the change. The
+other lever is a larger comparator pair, which costs the kickback headroom at ss_cold described
+above. Neither was made.
+
+One of the ten mismatch seeds at tt (sample 2) now locks code 5, 2.20% off, while code 7 is held
+5.5 mV higher, which is about 2 sigma of the threshold. The same sample with the search before
+the settle change locks the same code. The seeds fall on other devices since the extraction
+renumbered them, so the worst seed of the schematic (0.63%) is not comparable.
+
+## Stability and start-up
+
+The LNA is the only amplifier in the IP, and it has no designed feedback loop. Its internal
+paths (Cgd of M1 and M2, the degeneration Ls, the tank and the bank) are covered by the
+`stability` row, Edwards-Sinsky mu of at least 1 from 0.1 to 5 GHz over all 16 codes, which
+reads 1.001 to 1.002 at every corner and crossing. The StrongARM uses positive feedback on
+purpose, and what matters there is that it resolves (0.21 to 0.48 ns in the samplers bench).
+The detector's follower is a single local stage.
+
+No block is self-biased. The mirror is Rref from vdd through the enable PFET into
+diode-connected M3, and the detector bias is a divider of rtop, diode-connected xrep and rbot
+from vdd. Each is a resistor into a diode, with one operating point and no zero-current state,
+so neither needs a start-up circuit. Every `cal` run ramps the supply from 0 V with en high and
+calibrates at every corner.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the four crossings that the
+specification's ranges allow, with lna_core and tank_bank extracted, and writes
+build/crossings/summary.md. It is not part of CI.
+
+| crossing | rf | samplers | cal |
+|---|---|---|---|
+| ss, -40 C, 1.7 V, res and cap low | S11 -13.4 dB, NF 1.42 dB, mu 1.002 | threshold -0.14 mV, decision 0.48 ns | code 13, 0.49%, margin 16.6 mV |
+| ff, 85 C, 1.7 V, res and cap low | S11 -13.7 dB, NF 2.04 dB, mu 1.002 | threshold -0.32 mV | code 14, 0.28%, margin 8.50 mV (missed) |
+| ff, 85 C, 1.7 V, res and cap high | S11 -13.7 dB, NF 2.67 dB, mu 1.001 | threshold -0.37 mV | code 2, 0.51%, margin 8.02 mV (missed) |
+| ss, 85 C, 1.7 V, res and cap low | S11 -13.1 dB, NF 2.35 dB, mu 1.001 | threshold -0.33 mV | code 14, 0.28%, margin 12.8 mV |
+
+Every locked row is met at every crossing. The detector margin misses its 8.5 mV bound at the
+two ff crossings on 1.7 V, where a far code lands at 3.01 to 3.04% with its level 8.0 to 8.5 mV
+below the best. Those two cases stand in `signoff/pending`. The cap-low crossings use code 14,
+which keeps one spare code at the top end.
 
 ## CPU time
 
 | run | CPU time | how it was measured |
 |---|---|---|
-| one `cal` run at tt | 200 s | `time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time |
-| whole CI run | 51 CPU-minutes, 8 min 38 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
+| one `cal` run at tt, schematic | 200 s | `time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time, before the layout |
+| one `cal` run at tt, extracted core and bank | 369 s | the same command on the extracted core, user time |
+| whole CI run | 116 CPU-minutes, 18 min 3 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
+
+The extracted `cal` run misses the plan's 4 minutes. The extracted netlists hold every finger as
+a device of its own (93 devices in lna_core and 136 in tank_bank) and 218 wiring capacitors, and
+no other cause was measured. The whole run stays inside
+the plan's 150 CPU-minutes and 30 minutes of wall time. On a 2-core machine it would take about
+an hour, inside CI's 2 hours.
