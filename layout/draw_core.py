@@ -632,6 +632,29 @@ def column_exit(sheet, column, x, y, bias, net):
     bias.riser(x, y, net, "met1")
 
 
+def bias_device(sheet, bias, row_y, kind, width, fingers, gate_net, source_net, drain_net, after=1.0):
+    """One transistor of the bias row, its body, gate and source risers to the left, drain to the right."""
+    tap_x = bias.take()
+    gate_x = bias.take()
+    source_x = bias.take()
+    x = snap(bias.cursor + (0.6 if kind == "n" else 1.0))
+    device = (nfet if kind == "n" else pfet)(sheet, x, row_y, width, fingers)
+    tap_exit(sheet, device["b"], tap_x, bias, "vss" if kind == "n" else "vdd")
+    gate_exit(sheet, device["g"], gate_x, bias, gate_net)
+    if fingers == 1:
+        column_exit(sheet, device["s"], source_x, device["s"].cy, bias, source_net)
+    else:
+        bar_exit(sheet, device["s"], source_x, bias, source_net)
+    bias.cursor = device["box"].x1 + 0.6
+    drain_x = bias.take()
+    if fingers == 1:
+        column_exit(sheet, device["d"], drain_x, device["d"].cy, bias, drain_net)
+    else:
+        bar_exit(sheet, device["d"], drain_x, bias, drain_net)
+    bias.cursor += after
+    return device
+
+
 def lna_core(layout):
     sheet = Sheet(layout, "lna_core")
 
@@ -773,47 +796,14 @@ def lna_core(layout):
         bias.cursor = x + 1.0
 
     # fast charge switches across Rb
-    for kind, width, gate_net in (("n", 4, "fast"), ("p", 8, "fastb")):
-        tap_x = bias.take()
-        gate_x = bias.take()
-        source_x = bias.take()
-        x = snap(bias.cursor + (0.6 if kind == "n" else 1.0))
-        device = (nfet if kind == "n" else pfet)(sheet, x, row_y, width, 2)
-        tap_exit(sheet, device["b"], tap_x, bias, "vss" if kind == "n" else "vdd")
-        gate_exit(sheet, device["g"], gate_x, bias, gate_net)
-        bar_exit(sheet, device["s"], source_x, bias, "g1")
-        bias.cursor = device["box"].x1 + 0.6
-        drain_x = bias.take()
-        bar_exit(sheet, device["d"], drain_x, bias, "vbn")
-        bias.cursor += 1.0
+    bias_device(sheet, bias, row_y, "n", 4, 2, "fast", "g1", "vbn")
+    bias_device(sheet, bias, row_y, "p", 8, 2, "fastb", "g1", "vbn")
 
     # Moff holds the mirror off while disabled
-    tap_x = bias.take()
-    gate_x = bias.take()
-    source_x = bias.take()
-    x = snap(bias.cursor + 0.6)
-    moff = nfet(sheet, x, row_y, 1, 1)
-    tap_exit(sheet, moff["b"], tap_x, bias, "vss")
-    gate_exit(sheet, moff["g"], gate_x, bias, "enb")
-    column_exit(sheet, moff["s"], source_x, moff["s"].cy, bias, "vss")
-    bias.cursor = moff["box"].x1 + 0.6
-    drain_x = bias.take()
-    column_exit(sheet, moff["d"], drain_x, moff["d"].cy, bias, "vbn")
-    bias.cursor += 1.0
+    bias_device(sheet, bias, row_y, "n", 1, 1, "enb", "vss", "vbn")
 
     # Men, the reference's enable
-    tap_x = bias.take()
-    gate_x = bias.take()
-    source_x = bias.take()
-    x = snap(bias.cursor + 1.0)
-    men = pfet(sheet, x, row_y, 16, 4)
-    tap_exit(sheet, men["b"], tap_x, bias, "vdd")
-    gate_exit(sheet, men["g"], gate_x, bias, "enb")
-    bar_exit(sheet, men["s"], source_x, bias, "vdd")
-    bias.cursor = men["box"].x1 + 0.6
-    drain_x = bias.take()
-    bar_exit(sheet, men["d"], drain_x, bias, "top")
-    bias.cursor += 1.6
+    bias_device(sheet, bias, row_y, "p", 16, 4, "enb", "vdd", "top", after=1.6)
 
     # local inverters for en and fast
     for in_net, out_net in (("en", "enb"), ("fast", "fastb")):
@@ -864,6 +854,12 @@ def lna_core(layout):
 
 # device test cells
 
+def label_terminals(sheet, device, terminals, suffix=""):
+    for name in terminals:
+        box = device[name]
+        sheet.label(box.layer, name + suffix, box.cx, box.cy)
+
+
 def device_cells(layout):
     """One small cell for each kind of device, each with its ports labelled."""
     cells = {}
@@ -872,14 +868,9 @@ def device_cells(layout):
     device = nfet(sheet, 0, 0, 22, 4)
     small = nfet(sheet, 4, 0, 0.42, 1, gate="top")
     wide = nfet(sheet, 0, 10, 80, 40, gate="both")
-    sheet.label("met2", "d", device["d"].cx, device["d"].cy)
-    sheet.label("met2", "s", device["s"].cx, device["s"].cy)
-    sheet.label("met1", "g", device["g"].cx, device["g"].cy)
-    sheet.label("met1", "d2", small["d"].cx, small["d"].cy)
-    sheet.label("met1", "s2", small["s"].cx, small["s"].cy)
-    sheet.label("met1", "g2", small["g"].cx, small["g"].cy)
-    sheet.label("met2", "d3", wide["d"].cx, wide["d"].cy)
-    sheet.label("met2", "s3", wide["s"].cx, wide["s"].cy)
+    label_terminals(sheet, device, "dsg")
+    label_terminals(sheet, small, "dsg", "2")
+    label_terminals(sheet, wide, "ds", "3")
     sheet.label("met1", "g3", wide["gates"][0].cx, wide["gates"][0].cy)
     sheet.label("met1", "g3", wide["gates"][1].cx, wide["gates"][1].cy)
     wire(sheet, "met1", small["b"].x1 + 0.5, small["b"].cy, small["b"].x1 + 0.5, device["b"].cy, 0.3)
@@ -893,12 +884,8 @@ def device_cells(layout):
     sheet = Sheet(layout, "test_pfet")
     device = pfet(sheet, 0, 0, 0.84, 1)
     small = pfet(sheet, 3, 2, 8, 2, gate="top")
-    sheet.label("met1", "d", device["d"].cx, device["d"].cy)
-    sheet.label("met1", "s", device["s"].cx, device["s"].cy)
-    sheet.label("met1", "g", device["g"].cx, device["g"].cy)
-    sheet.label("met2", "d2", small["d"].cx, small["d"].cy)
-    sheet.label("met2", "s2", small["s"].cx, small["s"].cy)
-    sheet.label("met1", "g2", small["g"].cx, small["g"].cy)
+    label_terminals(sheet, device, "dsg")
+    label_terminals(sheet, small, "dsg", "2")
     wire(sheet, "met1", -0.8, small["b"].cy, small["b"].x0 + 0.2, small["b"].cy, 0.3)
     wire(sheet, "met1", -0.8, small["b"].cy, -0.8, device["b"].cy, 0.3)
     wire(sheet, "met1", -0.8, device["b"].cy, device["b"].x0 + 0.2, device["b"].cy, 0.3)

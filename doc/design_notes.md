@@ -300,7 +300,7 @@ which keeps one spare code at the top end.
 |---|---|---|
 | one `cal` run at tt, schematic | 200 s | `time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time, before the layout |
 | one `cal` run at tt, extracted core and bank | 369 s | the same command on the extracted core, user time |
-| whole CI run | 116 CPU-minutes, 18 min 3 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
+| whole CI run | 117 CPU-minutes, 17 min 53 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
 
 The extracted `cal` run misses the plan's 4 minutes. The extracted netlists hold every finger as
 a device of its own (93 devices in lna_core and 136 in tank_bank) and 218 wiring capacitors, and
