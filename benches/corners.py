@@ -3,15 +3,22 @@
 import argparse
 import os
 import sys
+import tomllib
+from pathlib import Path
 
-# name: process, supply, temperature, res and cap
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical"),
-    "ss_cold": ("ss", 1.7, -40, "high"),
-    "ss_hot": ("ss", 1.7, 85, "high"),
-    "ff_cold": ("ff", 1.9, -40, "low"),
-    "ff_hot": ("ff", 1.9, 85, "low"),
-}
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rfid_lna.limits.toml"
+
+
+def locked_corners():
+    """name: process, supply, temperature, res and cap, from the locked limits."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: (corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typical"))
+            for corner in table["corner"]}
+
+
+CORNERS = locked_corners()
 
 # Crossings that the specification's ranges allow, beyond the five corners of the sign-off.
 CROSSINGS = {

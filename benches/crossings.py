@@ -39,7 +39,7 @@ def write_config(folder):
 
 def stretch_rows():
     names = set()
-    for path in (ROOT / CONFIG, ROOT / "signoff" / "rfid_lna.limits.toml"):
+    for path in (ROOT / CONFIG, corners.LIMITS):
         with open(path, "rb") as handle:
             names |= {spec["name"] for spec in tomllib.load(handle).get("spec", []) if spec.get("stretch")}
     return names
