@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all layout devices plots cal rf samplers crossings logic logic-check test meas clean
+.PHONY: all layout devices plots cal rf samplers crossings logic logic-check logic-bench flow model iip3-transistors datasheet test meas clean FORCE
 
 all: cal
 
@@ -31,11 +31,30 @@ plots: layout
 logic-check:
 	$(MAKE) -C logic check
 
+# the logic bench as signoff runs it: testbench on the RTL, reset test on the synthesised netlist
+logic-bench:
+	$(PYTHON) -m benches.logic_bench --out build/logic/bench
+
+# stock OpenROAD flow on the search, routed and timed at the slow and fast corners
+flow:
+	logic/flow.sh build/flow
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/rfid_lna.osdi
+
+build/model/rfid_lna.osdi: model/rfid_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the transistors' own two-tone IIP3 at typical, outside CI, beside the model's
+iip3-transistors: $(STAMP) layout model
+	signoff sim benches/model_transistors.toml iip3_transistors --corner tt --out build/iip3_transistors
+
 # whole circuit at typical
-cal: $(STAMP) logic layout
+cal: $(STAMP) logic layout model
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 
-rf: $(STAMP) layout
+rf: $(STAMP) layout model
 	signoff sim $(CONFIG) rf --corner tt
 
 # CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep
@@ -43,13 +62,29 @@ samplers: $(STAMP)
 	$(PYTHON) -m benches.samplers_run --corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)) $(if $(SEEDS),--seeds $(SEEDS))
 
 # each block's shortest bench at the crossings, outside CI, into build/crossings/summary.md
-crossings: $(STAMP) logic layout
+crossings: $(STAMP) logic layout model
 	$(PYTHON) -m benches.crossings
+
+# the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep), then its plots
+# from those and from the last signoff run of $(CONFIG); make -j4 datasheet runs four at a time
+DATASHEET := benches/datasheet.toml
+DATASHEET_RUNS := standby@tt standby@ss_cold standby@ss_hot standby@ff_cold standby@ff_hot \
+                  cal_no_tone@tt cal_no_clock@tt sweep@tt
+datasheet: $(DATASHEET_RUNS:%=build/datasheet/%.log)
+	$(PYTHON) doc/plots.py --run build/signoff/rfid_lna --sweep build/datasheet/sweep@tt/spec/sweep/tt
+
+build/datasheet/%.log: $(STAMP) logic layout model FORCE
+	mkdir -p build/datasheet
+	signoff sim $(DATASHEET) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
+	    --out build/datasheet/$* > $@ 2>&1 || { cat $@; exit 1; }
+	head -n 1 $@
+
+FORCE:
 
 meas: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-test: $(STAMP) logic layout
+test: $(STAMP) logic layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C logic check
 	signoff run $(CORE)

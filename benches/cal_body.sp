@@ -1,4 +1,6 @@
 * cal testbench body, shared by the cal decks
+.param tone_emf=35.57m
+.param clock_high={vdd}
 .include ../circuits/rfid_lna.sp
 .include ../circuits/board.sp
 
@@ -13,7 +15,7 @@ vrst rst_drive 0 dc 0 pwl(0 0 300n 0 300.1n {vdd})
 rrst rst_drive rst_n 1k
 
 * 100 MHz calibration clock
-vclk clk_drive 0 dc 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vclk clk_drive 0 dc 0 pulse(0 {clock_high} 5n 100p 100p 4.9n 10n)
 rclk clk_drive clk 100
 
 * bypass pins, low during the search
@@ -29,7 +31,7 @@ vcin3 cin3_drive 0 dc 0
 rcin3 cin3_drive code_in3 1k
 
 * carrier: -25 dBm available from 50 ohm is 35.57 mV of EMF
-vrf emf 0 dc 0 ac 1 sin(0 35.57m 920meg)
+vrf emf 0 dc 0 ac 1 sin(0 {tone_emf} 920meg)
 rsource emf port 50
 
 * tank probe for the centre, off until the last AC run

@@ -20,11 +20,13 @@ $(BUILD)/cal_search.so: $(SOURCES)
 	find $(BUILD)/vlnggen -maxdepth 1 -name '*.so' -exec cp {} $@.new \;
 	mv $@.new $@
 
+# The figures count only after the testbench's last line, which a run that stops early never prints.
 check: $(BUILD)/tb_cal_search.vvp
 	cd $(BUILD) && vvp -n tb_cal_search.vvp > tb_cal_search.log; cat tb_cal_search.log
-	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/tb_cal_search.log
+	grep -A2 -x 'logic bench complete' $(BUILD)/tb_cal_search.log | grep -qx 'failures = 0'
 
-$(BUILD)/tb_cal_search.vvp: $(ROOT)/logic/tb_cal_search.sv $(ROOT)/logic/cal_search.sv
+$(BUILD)/tb_cal_search.vvp: $(ROOT)/logic/tb_cal_search.sv $(ROOT)/logic/tb_analog_chain.sv \
+                            $(ROOT)/logic/cal_search.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -1,0 +1,125 @@
+# Draws the datasheet's curves into doc/*.png from a signoff run and the datasheet's own runs.
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import raw, rf  # noqa: E402
+
+SCRIPT = "doc/plots.py"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CODES = 16
+SOURCE_EMF = 2.0
+WIDTH = 6.4
+DPI = 100
+
+
+def save(figure, name, runs):
+    """Write a PNG whose metadata names this script and the runs it read."""
+    path = ROOT / "doc" / name
+    figure.savefig(path, dpi=DPI, metadata={"Software": SCRIPT, "Description": f"made by {SCRIPT} from {runs}"})
+    plt.close(figure)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def gain_and_match(sweep_folder):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, 6.0))
+    colours = plt.cm.viridis(np.linspace(0, 1, CODES))
+    for code in range(CODES):
+        ac = raw.read(sweep_folder / f"sweep_{code}.raw").plot("AC")
+        freq = ac["frequency"] / 1e6
+        top.plot(freq, 20 * np.log10(np.abs(ac["v(rfout)"] / ac["v(port)"])), color=colours[code], lw=1)
+        bottom.plot(freq, rf.s11_db(ac["v(port)"], SOURCE_EMF), color=colours[code], lw=1)
+
+    for axis in (top, bottom):
+        axis.axvline(920, color="grey", ls=":", lw=1)
+        axis.grid(alpha=0.3)
+    bottom.axhline(-10, color="red", ls="--", lw=1)
+    top.set_ylabel("gain to mixer input (dB)")
+    bottom.set_ylabel("S11 (dB)")
+    bottom.set_xlabel("frequency (MHz)")
+    top.set_title("Gain and S11 at every bank code, tt, extracted core and bank")
+    scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, CODES - 1))
+    figure.colorbar(scale, ax=[top, bottom], label="bank code")
+    save(figure, "gain_s11.png", f"{sweep_folder.relative_to(ROOT)}")
+
+
+def corner_rows(run_folder):
+    values = {}
+    with open(run_folder / "spec" / "values.csv", newline="") as table:
+        for row in csv.DictReader(table):
+            values[(row["row"], row["where"])] = float(row["value"])
+    return values
+
+
+def across_corners(run_folder):
+    values = corner_rows(run_folder)
+    gain = [values[("gain", corner)] for corner in CORNERS]
+    noise = [values[("nf", corner)] for corner in CORNERS]
+
+    figure, left = plt.subplots(figsize=(WIDTH, 3.6))
+    right = left.twinx()
+    where = np.arange(len(CORNERS))
+    left.bar(where - 0.2, gain, 0.4, color="tab:blue", label="gain")
+    right.bar(where + 0.2, noise, 0.4, color="tab:orange", label="noise figure")
+    left.axhline(13, color="tab:blue", ls="--", lw=1)
+    right.axhline(3.5, color="tab:orange", ls="--", lw=1)
+    left.set_xticks(where, CORNERS)
+    left.set_ylabel("gain after calibration (dB)", color="tab:blue")
+    right.set_ylabel("noise figure (dB)", color="tab:orange")
+    left.set_ylim(0, 26)
+    right.set_ylim(0, 4)
+    left.set_title("Gain and noise figure by corner (dashed: limits)")
+    figure.tight_layout()
+    save(figure, "corners.png", f"{run_folder.relative_to(ROOT) if run_folder.is_relative_to(ROOT) else run_folder}/spec/values.csv")
+
+
+def calibration(run_folder):
+    tran = raw.read(run_folder / "spec" / "cal" / "tt" / "cal_tran.raw").plot("Transient")
+    time = np.abs(tran["time"]) * 1e6
+    supply = float(tran["v(vdd)"][-1])
+    code = sum((tran[f"v(code{bit})"] > supply / 2).astype(int) << bit for bit in range(4))
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, 5.0), height_ratios=[2, 1])
+    top.plot(time, tran["v(xdut.vdet)"], lw=0.8, label="detector")
+    top.plot(time, tran["v(xdut.vhold_a)"], lw=1, label="hold a")
+    top.plot(time, tran["v(xdut.vhold_b)"], lw=1, label="hold b")
+    top.set_ylabel("V")
+    top.legend(loc="upper left", fontsize=8)
+    top.grid(alpha=0.3)
+    bottom.step(time, code, where="post", lw=1, label="code")
+    bottom.plot(time, 15 * (tran["v(done)"] > supply / 2), lw=1, label="done (high at 15)")
+    bottom.set_ylabel("code")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="upper left", fontsize=8)
+    bottom.grid(alpha=0.3)
+    top.set_title("Calibration on a -25 dBm carrier, tt")
+    figure.tight_layout()
+    save(figure, "calibration.png", f"{run_folder.relative_to(ROOT) if run_folder.is_relative_to(ROOT) else run_folder}/spec/cal/tt")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "rfid_lna", help="a signoff run's folder")
+    parser.add_argument("--sweep", type=Path, default=ROOT / "build" / "datasheet" / "sweep@tt" / "spec" / "sweep" / "tt", help="the sweep bench's run folder")
+    arguments = parser.parse_args()
+    try:
+        gain_and_match(arguments.sweep.resolve())
+        across_corners(arguments.run.resolve())
+        calibration(arguments.run.resolve())
+    except (raw.RawFileError, OSError, KeyError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,143 @@
+"""Parameters of the Verilog-A model from block runs, and the two-tone intercept."""
+
+import numpy as np
+
+
+def cubic(v, i, span=0.1, degree=5):
+    """gm1, gm2 and gm3 of i = i0 + gm1 v + gm2 v^2 + gm3 v^3 + ..., v measured from the bias point.
+
+    The coefficients are those of a polynomial fitted within span of the bias, so gm3 is the third
+    derivative over 6. The higher terms soak up the curvature that a cubic alone would push into gm3.
+    """
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    near = np.abs(v) <= span
+    if np.count_nonzero(near) < degree + 3:
+        raise ValueError(f"{np.count_nonzero(near)} points within {span} V of the bias, too few for degree {degree}")
+    if v[near].min() > -0.9 * span or v[near].max() < 0.9 * span:
+        raise ValueError(f"the sweep covers {v[near].min():.3f} to {v[near].max():.3f} V, not +-{span} V")
+    coefficients = np.polynomial.polynomial.polyfit(v[near], i[near], degree)
+    return float(coefficients[1]), float(coefficients[2]), float(coefficients[3])
+
+
+def real_fit(columns, target):
+    """Real unknowns x of sum(columns[k] x[k]) = target, for complex columns and target."""
+    matrix = np.column_stack([np.asarray(column).ravel() for column in columns])
+    target = np.asarray(target).ravel()
+    stacked = np.vstack([matrix.real, matrix.imag])
+    solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+    return solution
+
+
+def transit(freq, i_drain, v_gs):
+    """Delay tau of a first-order lag 1 / (1 + j w tau) that gives the drain current's phase behind v_gs."""
+    w = 2 * np.pi * freq
+    ratio = i_drain / v_gs
+    if ratio.real <= 0:
+        raise ValueError(f"the drain current leads or opposes v_gs ({np.degrees(np.angle(ratio)):.1f} degrees)")
+    return float(-ratio.imag / ratio.real / w)
+
+
+def input_network(freq, i_in, v_rfin, v_gate, v_source, i_source, i_drain, tau):
+    """Cin, Ct, the gate's shunt to vss (Cgp, Gg), gm1 and the drain's share alpha, at one frequency.
+
+    The currents are those into rfin and into the drain, and out of the source, in the amplifier's
+    own AC run. Cin carries the input current to the gate. Ct takes it on to the source, and the
+    rest leaves through the gate's shunt (bias resistor, Cgd into the cascode node, wiring). The
+    source carries Ct's current and M1's, which lags v_gs by the transit delay tau.
+    """
+    w = 2 * np.pi * freq
+    v_gs = v_gate - v_source
+    lag = 1 / (1 + 1j * w * tau)
+    cin = (i_in / (v_rfin - v_gate)).imag / w
+    source = i_source / v_gs
+    gm1 = source.real / lag.real
+    ct = (source.imag - gm1 * lag.imag) / w
+    shunt = (i_in - 1j * w * ct * v_gs) / v_gate
+    alpha = abs(i_drain / (gm1 * lag * v_gs))
+    return {"cin": float(cin), "ct": float(ct), "cgp": float(shunt.imag / w), "gg": float(shunt.real),
+            "gm1": float(gm1), "tau": float(tau), "alpha": float(alpha)}
+
+
+def output_coupling(freq, ratio, y_load):
+    """Cout and the rfout parasitic from v(rfout)/v(ld) into a known load admittance."""
+    w = 2 * np.pi * np.asarray(freq, dtype=float)
+    ratio = np.asarray(ratio)
+    cout, cpo = real_fit([1j * w * (1 - ratio), -1j * w * ratio], ratio * np.asarray(y_load))
+    return float(cout), float(cpo)
+
+
+def coupling_admittance(freq, cout, cpo, y_load):
+    """Admittance at ld of Cout in series with the rfout parasitic and the load."""
+    w = 2 * np.pi * np.asarray(freq, dtype=float)
+    shunt = 1j * w * cpo + np.asarray(y_load)
+    return 1j * w * cout * shunt / (1j * w * cout + shunt)
+
+
+def tank(codes, freq, admittance):
+    """C0, Cu, G0 and Gu of Y(ld) = G0 + n Gu + j w (C0 + n Cu), one admittance per code at one frequency."""
+    codes = np.asarray(codes, dtype=float)
+    admittance = np.asarray(admittance)
+    if len(set(codes)) < 2:
+        raise ValueError("a tank fit needs two codes or more")
+    basis = np.column_stack([np.ones_like(codes), codes])
+    (c0, cu), *_ = np.linalg.lstsq(basis, admittance.imag / (2 * np.pi * freq), rcond=None)
+    (g0, gu), *_ = np.linalg.lstsq(basis, admittance.real, rcond=None)
+    return float(c0), float(cu), float(g0), float(gu)
+
+
+def available_dbm(emf, rs=50.0):
+    """Available power of a tone of EMF amplitude emf behind rs, in dBm."""
+    return 10 * np.log10(np.asarray(emf, dtype=float) ** 2 / (8 * rs) / 1e-3)
+
+
+def tone_amplitudes(time, wave, freqs, start, length, step):
+    """Amplitude of each tone in a record of whole common periods, resampled on an even grid.
+
+    Every tone must fall exactly on a bin of the record, so no window is needed and no tone leaks
+    onto another.
+    """
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time[0] > start or time[-1] < start + length * (1 - 1e-9):
+        raise ValueError(f"the run covers {time[0]:g} to {time[-1]:g} s, not the record {start:g} to {start + length:g} s")
+    points = int(round(length / step))
+    for freq in freqs:
+        cycles = freq * length
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise ValueError(f"{freq:g} Hz makes {cycles:.6f} cycles in {length:g} s, not a whole number")
+        if freq >= 0.5 / step:
+            raise ValueError(f"{freq:g} Hz lies above half the sample rate")
+    grid = start + np.arange(points) * (length / points)
+    samples = np.interp(grid, time, wave)
+    return np.array([2 * abs(np.mean(samples * np.exp(-2j * np.pi * freq * (grid - start)))) for freq in freqs])
+
+
+def intercept(p_in_dbm, fundamental, im3):
+    """Input intercept of the IM3 line, and the slopes of both lines in dB per dB.
+
+    fundamental and im3 are output amplitudes at each input power. The intercept comes from lines
+    held at slopes 1 and 3 through the points, so that it is the mean of p_in + (F - I) / 2.
+    """
+    p_in = np.asarray(p_in_dbm, dtype=float)
+    if len(p_in) < 3:
+        raise ValueError("an intercept needs three input powers or more")
+    fund_db = 20 * np.log10(np.asarray(fundamental, dtype=float))
+    im3_db = 20 * np.log10(np.asarray(im3, dtype=float))
+    slope_fund = float(np.polyfit(p_in, fund_db, 1)[0])
+    slope_im3 = float(np.polyfit(p_in, im3_db, 1)[0])
+    iip3 = float(np.mean(p_in + (fund_db - im3_db) / 2))
+    return iip3, slope_fund, slope_im3
+
+
+def compression_point(p_in_dbm, gain_db, drop=1.0):
+    """Input power at which the gain has fallen by drop dB from that at the lowest power."""
+    p_in = np.asarray(p_in_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    below = np.nonzero(gain <= gain[0] - drop)[0]
+    if not len(below):
+        raise ValueError(f"the gain falls by {gain[0] - gain.min():.2f} dB up to {p_in[-1]:g} dBm, not by {drop:g} dB")
+    index = below[0]
+    if index == 0:
+        raise ValueError("the lowest power is already compressed")
+    target = gain[0] - drop
+    share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    return float(p_in[index - 1] + share * (p_in[index] - p_in[index - 1]))

@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from meas import model_fit
+
+TONES = (919.5e6, 920.5e6)
+PRODUCTS = (918.5e6, 921.5e6)
+RECORD = 2e-6
+SETTLE = 0.1e-6
+STEP = 10e-12
+
+
+def sweep(span=0.12, step=0.002):
+    return np.arange(-span, span + step / 2, step)
+
+
+@pytest.mark.parametrize("gm3", [-0.107, -0.05, 0.2])
+def test_cubic_recovers_gm3(gm3):
+    v = sweep()
+    current = 3e-3 + 0.0206 * v + 0.0195 * v ** 2 + gm3 * v ** 3 + 0.4 * v ** 4 - 2.0 * v ** 5
+    gm1, gm2, found = model_fit.cubic(v, current)
+    assert gm1 == pytest.approx(0.0206, rel=1e-3)
+    assert gm2 == pytest.approx(0.0195, rel=1e-3)
+    assert found == pytest.approx(gm3, rel=0.02)
+
+
+def test_cubic_is_the_third_derivative_over_six():
+    # tanh(a v) = a v - (a v)^3 / 3 + ..., whose third derivative at 0 is -2 a^3
+    a = 3.0
+    v = sweep()
+    gm1, _, gm3 = model_fit.cubic(v, 1e-3 * np.tanh(a * v))
+    assert gm1 == pytest.approx(1e-3 * a, rel=0.01)
+    assert gm3 == pytest.approx(1e-3 * -2 * a ** 3 / 6, rel=0.03)
+
+
+def test_cubic_needs_the_whole_span():
+    v = sweep(span=0.05)
+    with pytest.raises(ValueError):
+        model_fit.cubic(v, 0.02 * v)
+
+
+def cubic_two_tone(emf, a1, a3, rng):
+    """A record of y = a1 x + a3 x^3, x being two tones of amplitude emf, on an uneven grid like a simulator's."""
+    time = np.arange(0, SETTLE + RECORD + 5e-12, 5e-12)
+    time[1:-1] += rng.uniform(-1e-12, 1e-12, len(time) - 2)
+    x = emf * (np.cos(2 * np.pi * TONES[0] * time) + np.cos(2 * np.pi * TONES[1] * time + 0.7))
+    return time, a1 * x + a3 * x ** 3
+
+
+@pytest.mark.parametrize("a3", [-50.0, -100.0, -300.0])
+def test_intercept_of_a_known_cubic(a3):
+    a1 = 10.0
+    rng = np.random.default_rng(3)
+    powers = np.array([-40.0, -35.0, -30.0])
+    fundamental, im3 = [], []
+    for power in powers:
+        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+        time, wave = cubic_two_tone(emf, a1, a3, rng)
+        fundamental.append(np.mean(model_fit.tone_amplitudes(time, wave, TONES, SETTLE, RECORD, STEP)))
+        im3.append(np.mean(model_fit.tone_amplitudes(time, wave, PRODUCTS, SETTLE, RECORD, STEP)))
+    iip3, slope_fundamental, slope_im3 = model_fit.intercept(powers, fundamental, im3)
+
+    # per-tone EMF at the intercept: a1 A = (3/4) |a3| A^3
+    expected = float(model_fit.available_dbm(np.sqrt(4 / 3 * abs(a1 / a3))))
+    assert iip3 == pytest.approx(expected, abs=0.2)
+    assert slope_fundamental == pytest.approx(1, abs=0.03)
+    assert slope_im3 == pytest.approx(3, abs=0.05)
+
+
+def test_im3_bins_hold_only_the_products():
+    rng = np.random.default_rng(5)
+    time, wave = cubic_two_tone(0.02, 10.0, 0.0, rng)
+    tones = model_fit.tone_amplitudes(time, wave, TONES, SETTLE, RECORD, STEP)
+    products = model_fit.tone_amplitudes(time, wave, PRODUCTS, SETTLE, RECORD, STEP)
+    assert tones == pytest.approx([0.2, 0.2], rel=1e-3)
+    assert np.all(products < 1e-6 * tones)
+
+
+def test_record_of_broken_periods_raises():
+    time = np.linspace(0, 1.2e-6, 100001)
+    wave = np.cos(2 * np.pi * TONES[0] * time)
+    with pytest.raises(ValueError, match="whole number"):
+        model_fit.tone_amplitudes(time, wave, TONES, 0.1e-6, 1e-6, STEP)
+
+
+def test_record_past_the_run_raises():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError, match="not the record"):
+        model_fit.tone_amplitudes(time, np.zeros_like(time), TONES, SETTLE, RECORD, STEP)
+
+
+def test_available_power():
+    # 1 V EMF behind 50 ohm gives 2.5 mW into a matched load
+    assert model_fit.available_dbm(1.0) == pytest.approx(10 * np.log10(2.5))
+
+
+def input_solution(freq, values, lg=22e-9, ls=3.3e-9):
+    """Node voltages and currents of the model's input on lossy Lg and Ls, from a 2 V EMF behind 50 ohm."""
+    w = 2 * np.pi * freq
+    z_lg = 50 + w * lg / 30 + 1j * w * lg
+    y_ls = 1 / (w * ls / 15 + 1j * w * ls)
+    y_cin, y_ct = 1j * w * values["cin"], 1j * w * values["ct"]
+    y_shunt = values["gg"] + 1j * w * values["cgp"]
+    gm = values["gm1"] / (1 + 1j * w * values["tau"])
+    # rfin, gate, source; M1's current leaves the gate side and enters the source
+    matrix = np.array([
+        [1 / z_lg + y_cin, -y_cin, 0],
+        [-y_cin, y_cin + y_ct + y_shunt, -y_ct],
+        [0, -y_ct - gm, y_ct + gm + y_ls],
+    ])
+    v_rfin, v_gate, v_source = np.linalg.solve(matrix, np.array([2 / z_lg, 0, 0]))
+    i_in = y_cin * (v_rfin - v_gate)
+    i_source = v_source * y_ls
+    i_drain = values["alpha"] * gm * (v_gate - v_source)
+    return i_in, v_rfin, v_gate, v_source, i_source, i_drain
+
+
+def test_input_network_recovers_its_elements():
+    values = {"cin": 11.5e-12, "ct": 1.28e-12, "cgp": 0.19e-12, "gg": 0.12e-3, "gm1": 0.0208, "tau": 21e-12,
+              "alpha": 1.03}
+    i_in, v_rfin, v_gate, v_source, i_source, i_drain = input_solution(920e6, values)
+    tau = model_fit.transit(920e6, i_drain, v_gate - v_source)
+    found = model_fit.input_network(920e6, i_in, v_rfin, v_gate, v_source, i_source, i_drain, tau)
+    for name, value in values.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_tank_and_output_coupling():
+    freq = np.array([900e6, 920e6, 940e6])
+    w = 2 * np.pi * freq
+    cout, cpo = 3.8e-12, 30e-15
+    y_load = 1 / 2e3 + 1j * w * 150e-15
+    ratio = 1j * w * cout / (1j * w * (cout + cpo) + y_load)
+    assert model_fit.output_coupling(freq, ratio, y_load) == pytest.approx((cout, cpo), rel=1e-6)
+
+    codes = np.arange(16)
+    admittance = 0.17e-3 + codes * 5e-6 + 1j * 2 * np.pi * 920e6 * (2.98e-12 + codes * 71e-15)
+    assert model_fit.tank(codes, 920e6, admittance) == pytest.approx((2.98e-12, 71e-15, 0.17e-3, 5e-6), rel=1e-6)
+
+
+def test_compression_point_of_a_known_cubic():
+    # gain a1 + (3/4) a3 A^2 falls by 1 dB where A^2 = (4/3) (1 - 10^(-1/20)) |a1 / a3|
+    a1, a3 = 10.0, -100.0
+    powers = np.arange(-30.0, 10.1, 2.5)
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (powers / 10))
+    gain = 20 * np.log10(np.abs(a1 + 0.75 * a3 * emf ** 2))
+    expected = float(model_fit.available_dbm(np.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)) * abs(a1 / a3))))
+    assert model_fit.compression_point(powers, gain) == pytest.approx(expected, abs=0.1)
+
+
+def test_compression_point_out_of_reach_raises():
+    powers = np.arange(-30.0, 0.1, 5.0)
+    with pytest.raises(ValueError, match="not by 1 dB"):
+        model_fit.compression_point(powers, np.full_like(powers, 20.0))
