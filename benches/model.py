@@ -171,7 +171,8 @@ def fit(folder):
     # The feedback from ld can make the gate's fitted shunt negative at some codes (-15 uS at ss_hot).
     # A negative shunt would let the model's gate run away, so we hold it passive (its conductance at
     # GATE_FLOOR, which keeps the gate's DC path), and gain_err_db shows what that costs.
-    extra = {"gg_fit": parameters["gg"], "cgp_fit": parameters["cgp"]}
+    extra = {"gg_fit": parameters["gg"], "cgp_fit": parameters["cgp"],
+             "gate_swing": float(abs(v_gs / run_a["v(port)"][carrier]))}
     parameters["gg"] = max(parameters["gg"], GATE_FLOOR)
     parameters["cgp"] = max(parameters["cgp"], 0.0)
 
@@ -238,47 +239,45 @@ def emf_of(power_dbm):
     return float(np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (power_dbm / 10)))
 
 
-def model_two_tone_deck(parameters, code, vdd):
-    """Two tones from a 50 ohm port into the model at the best code, one amplifier a power."""
-    lines = ["model two-tone: the Verilog-A model at the best code, three powers", f".include {BOARD}", "",
-             f"Vdd vdd 0 {vdd}", model_card("lna", parameters, code)]
-    for index, power in enumerate(POWERS_DBM):
-        emf = emf_of(power)
+def model_tran_deck(title, parameters, code, vdd, sources, stop, raw_name):
+    """The model at one code behind one source line per amplifier, in a transient to stop."""
+    lines = [title, f".include {BOARD}", "", f"Vdd vdd 0 {vdd}", model_card("lna", parameters, code)]
+    for index, source in enumerate(sources):
         lines += [
             "",
-            f"* {power:g} dBm a tone",
-            f"Vlow{index} low{index} 0 sin(0 {emf:.6g} {TONES[0]:g})",
-            f"Vhigh{index} src{index} low{index} sin(0 {emf:.6g} {TONES[1]:g})",
+            *source(index),
             f"Rsrc{index} src{index} port{index} 50",
             f"Xboard{index} vdd 0 port{index} rfin{index} ls{index} ld{index} board",
             f"Nlna{index} vdd 0 rfin{index} ls{index} ld{index} rfout{index} lna",
             f"Xmixer{index} rfout{index} 0 mixer_load",
         ]
-    saved = " ".join(f"v(rfout{index})" for index in range(len(POWERS_DBM)))
-    stop = SETTLE + RECORD
+    saved = " ".join(f"v(rfout{index})" for index in range(len(sources)))
     lines += ["", ".control", "set num_threads=1", "set filetype=binary",
-              f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"write model_tran.raw {saved}", "quit", ".endc", ".end", ""]
+              f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"write {raw_name} {saved}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def two_tone_source(power):
+    emf = emf_of(power)
+    return lambda index: [f"Vlow{index} low{index} 0 sin(0 {emf:.6g} {TONES[0]:g})",
+                          f"Vhigh{index} src{index} low{index} sin(0 {emf:.6g} {TONES[1]:g})"]
+
+
+def one_tone_source(power):
+    return lambda index: [f"Vsrc{index} src{index} 0 sin(0 {emf_of(power):.6g} {CARRIER:g})"]
+
+
+def model_two_tone_deck(parameters, code, vdd):
+    """Two tones from a 50 ohm port into the model at the best code, one amplifier a power."""
+    return model_tran_deck("model two-tone: the Verilog-A model at the best code, three powers", parameters, code,
+                           vdd, [two_tone_source(power) for power in POWERS_DBM], SETTLE + RECORD, "model_tran.raw")
 
 
 def compression_deck(parameters, code, vdd):
     """One tone at 920 MHz into the model at the best code, one amplifier a power."""
-    lines = ["model compression: the Verilog-A model at the best code, one tone", f".include {BOARD}", "",
-             f"Vdd vdd 0 {vdd}", model_card("lna", parameters, code)]
-    for index, power in enumerate(COMPRESSION_DBM):
-        lines += [
-            "",
-            f"Vsrc{index} src{index} 0 sin(0 {emf_of(power):.6g} {CARRIER:g})",
-            f"Rsrc{index} src{index} port{index} 50",
-            f"Xboard{index} vdd 0 port{index} rfin{index} ls{index} ld{index} board",
-            f"Nlna{index} vdd 0 rfin{index} ls{index} ld{index} rfout{index} lna",
-            f"Xmixer{index} rfout{index} 0 mixer_load",
-        ]
-    saved = " ".join(f"v(rfout{index})" for index in range(len(COMPRESSION_DBM)))
-    stop = COMPRESSION_SETTLE + COMPRESSION_RECORD
-    lines += ["", ".control", "set num_threads=1", "set filetype=binary",
-              f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"write model_compression.raw {saved}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return model_tran_deck("model compression: the Verilog-A model at the best code, one tone", parameters, code,
+                           vdd, [one_tone_source(power) for power in COMPRESSION_DBM],
+                           COMPRESSION_SETTLE + COMPRESSION_RECORD, "model_compression.raw")
 
 
 def compression(plot):
@@ -291,28 +290,32 @@ def compression(plot):
     return model_fit.compression_point(COMPRESSION_DBM, gain)
 
 
+def tone_levels(time, wave, settle):
+    """Mean amplitude of the two tones and of their two third-order products."""
+    tones = model_fit.tone_amplitudes(time, wave, TONES, settle, RECORD, STEP)
+    products = model_fit.tone_amplitudes(time, wave, PRODUCTS, settle, RECORD, STEP)
+    return float(np.mean(tones)), float(np.mean(products))
+
+
 def two_tone(plot, names, powers):
     """IIP3 and slopes from one output vector for each power."""
-    time = plot["time"]
-    fundamental, im3 = [], []
-    for name in names:
-        tones = model_fit.tone_amplitudes(time, plot[name], TONES, SETTLE, RECORD, STEP)
-        products = model_fit.tone_amplitudes(time, plot[name], PRODUCTS, SETTLE, RECORD, STEP)
-        fundamental.append(float(np.mean(tones)))
-        im3.append(float(np.mean(products)))
+    levels = [tone_levels(plot["time"], plot[name], SETTLE) for name in names]
+    fundamental, im3 = [level[0] for level in levels], [level[1] for level in levels]
     return model_fit.intercept(powers, fundamental, im3), fundamental, im3
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def environment(name):
+    """Run folder, kit header, block netlist and supply of a command bench."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
-        print("model: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the blocks", file=sys.stderr)
-        return 1
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        raise BenchError(f"{name}: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the blocks")
+    return Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist, float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
+
+def main():
     try:
+        folder, header, netlist, vdd = environment("model")
         run(blocks_deck(header, netlist, vdd), folder, "model_blocks")
         parameters, extra, gain, best = fit(folder)
 

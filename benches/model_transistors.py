@@ -1,12 +1,8 @@
 """Two tones on the transistor blocks at the best code, for comparison with the model's IIP3 (outside CI)."""
 
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
-import numpy as np
 
 from benches import model
 from meas import model_fit, raw
@@ -54,13 +50,11 @@ def two_tone_deck(header, netlist, vdd, code, power):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        print("model_transistors: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the blocks", file=sys.stderr)
+    try:
+        folder, header, netlist, vdd = model.environment("model_transistors")
+    except model.BenchError as error:
+        print(error, file=sys.stderr)
         return 1
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     start = time.monotonic()
 
     def tone_run(power):
@@ -74,13 +68,8 @@ def main():
         _, _, gain, best = model.fit(folder)
         with ThreadPoolExecutor(max_workers=len(POWERS_DBM)) as pool:
             plots = list(pool.map(tone_run, POWERS_DBM))
-        fundamental, im3 = [], []
-        for plot in plots:
-            wave = plot["v(rfout)"]
-            tones = model_fit.tone_amplitudes(plot["time"], wave, model.TONES, SETTLE, model.RECORD, model.STEP)
-            products = model_fit.tone_amplitudes(plot["time"], wave, model.PRODUCTS, SETTLE, model.RECORD, model.STEP)
-            fundamental.append(float(np.mean(tones)))
-            im3.append(float(np.mean(products)))
+        levels = [model.tone_levels(plot["time"], plot["v(rfout)"], SETTLE) for plot in plots]
+        fundamental, im3 = [level[0] for level in levels], [level[1] for level in levels]
         iip3, slope_fundamental, slope_im3 = model_fit.intercept(POWERS_DBM, fundamental, im3)
     except (model.BenchError, raw.RawFileError, KeyError, ValueError) as error:
         print(f"model_transistors: {error}", file=sys.stderr)

@@ -5,8 +5,7 @@ The plan was reviewed before any design work, by reading the requirements and th
 working concrete cases by hand. No simulation was run for the review itself. Rows R12 to R17 come
 from a second reading of the first working circuit, and R18 to R26 from the plan for the layout,
 the model and the logic's sign-off. The table keeps each fault that was found, how the design now
-avoids it, and the run or test that shows it. Where that run belongs to work that is not done
-yet, the table says so.
+avoids it, and the run or test that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +164,8 @@ yet, the table says so.
      - A circuit slip in a drawn block is planted in the schematic and the layout script
        together, and the fault's build re-runs the script.
      - The ``ce_half_side`` fault of ``rfid_lna.toml`` (Ce at half its side, caught by the s11
-       row) and the ``bank_strap_mirrored`` fault of ``core.toml`` (caught by LVS).
+       row), the ``cascode_two_fingers`` fault (M2 with 2 fingers for 20, caught by the iip3 row
+       of the model) and the ``bank_strap_mirrored`` fault of ``core.toml`` (caught by LVS).
    * - R19
      - M3 drawn with M1's 2 um fingers fails LVS against 1.525 um, and moving the schematic to
        2 um fingers drops M1's current.
@@ -193,15 +193,28 @@ yet, the table says so.
      - The s11 and nf rows of ``rf`` on the extracted core, and the ``core_s11`` row of
        ``core.toml``.
    * - R22
-     - An RTL reset test cannot see a state register left out of reset.
+     - Delete ``state <= Idle`` from the reset branch. In an RTL simulation the unknown state
+       falls into the case default, which decodes Idle, so a reset test on the RTL sees no
+       unknown output. In silicon the first search after power-up can start from Done.
      - the logic rows pass a broken reset
-     - The reset test runs on the gate-level netlist.
-     - Not built yet. It belongs to the logic bench, which stands in the pending list.
+     - The reset test runs on the gate-level netlist that the flow's synthesis writes, with the
+       kit's functional cell models. It holds en, cal_bypass and cmp unknown during reset, drives
+       them after it and counts the output bits that are unknown at any clock edge through two
+       whole searches.
+     - The ``logic`` bench (``reset_x_outputs`` 0) and the ``state_reset_missing`` fault, which
+       gives 11 unknown outputs on the netlist and 0 on the RTL. The RTL testbench catches the
+       same slip too (728 failed checks), because a reset given after done leaves the search in
+       Done.
    * - R23
-     - The stock platform has only a typical Liberty and no derate hook.
+     - The stock sky130hd platform names only the typical Liberty and has no derate hook, so
+       CORNERS = slow fast stops at the first read_liberty.
      - the flow stops
-     - The flow script sets the slow and fast Liberty files and applies the derate itself.
-     - Not built yet. It belongs to the flow script, which stands in the pending list.
+     - ``logic/flow.sh`` sets SLOW_LIB_FILES (ss_100C_1v60) and FAST_LIB_FILES (ff_n40C_1v95)
+       from the kit, which are pessimistic for a 1.7 V floor. Its own timing of the routed
+       database applies the 5% derate, one corner at a time, and also times ss_n40C_1v60
+       because the cold slow cells are slower at 1.6 V.
+     - The ``flow`` bench: 0 route violations, 0.623 ns of slack at the slow corner (hold) and
+       0.156 ns at the fast corner (hold).
    * - R24
      - The kit's KLayout device generators import gdsfactory, which is not installed.
      - the layout cannot build in CI
@@ -210,11 +223,18 @@ yet, the table says so.
      - ``make devices`` draws one device of each kind and passes DRC and LVS. CI builds the
        blocks from the script before ``signoff run``.
    * - R25
-     - The model's gate swing is 2Q times the port voltage, and a two-tone record must span
-       whole common periods.
-     - IIP3 6 dB optimistic
-     - Recorded for the model.
-     - Not built yet. It belongs to the model, which stands in the pending list.
+     - The gate swing is 2Q times the port voltage, not Q, which would make IIP3 6 dB
+       optimistic. Tones at 919.5 and 920.5 MHz repeat only every 2 us, and a 1 us record leaks
+       about -13.5 dBc onto the IM3 bins. A factor of 6 between a polynomial coefficient and a
+       third derivative moves IIP3 by 7.8 dB.
+     - IIP3 6 dB optimistic, leakage onto IM3
+     - The model takes its input network from the extracted core's AC currents rather than from
+       a formula in Q, so the gate swing is simulated (2.52 times the port voltage at tt). Two-tone
+       records are 2 us, with every tone and product on a bin, and the slopes are checked.
+     - ``tests/test_model_fit.py``: gm3 of a known cubic and of tanh read as the third derivative
+       over 6, and the IIP3 of a synthetic cubic two-tone record within 0.2 dB. The ``model``
+       bench at every corner, and ``make iip3-transistors`` at tt (-2.24 dBm on the transistors
+       against -1.19 dBm from the model).
    * - R26
      - In a 4 by 4 array, bit 0 and the spare unit cannot each sit on the centre.
      - the common centroid as written

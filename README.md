@@ -26,15 +26,16 @@ largest 920 MHz level, and the code is then frozen until the next reset.
 
 ## Results
 
-lna_core and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS
-(`signoff run signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates
-their capacitance-only extraction, while the detector, the samplers, the comparator, the
-multiplexer and the search stay schematic (transistors with junction areas and estimated wire
-loads). The figures below come from that run, in `.ci/run` on a fresh clone, on the five corners
-of the specification and ten fixed mismatch seeds at tt. The corner column names where each is
-worst. "extracted core" in the source column means lna_core and tank_bank extracted and the other
-blocks on the schematic, which signoff's own table calls "met on the schematic" because not every
-block is drawn.
+lna_core and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS (`signoff run
+signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates their
+capacitance-only extraction, while the detector, the samplers, the comparator, the multiplexer and
+the search stay schematic (transistors with junction areas and estimated wire loads). The figures
+below come from that run, in `.ci/run` on a fresh clone of commit c8ecf87, on the five corners of
+the specification and ten fixed mismatch seeds at tt. That run ends in SIGNOFF PASS. The datasheet
+gives every figure at each corner, with its source. The corner column names where each is worst.
+"extracted core" in the source column means lna_core and tank_bank extracted and the other blocks
+on the schematic, which signoff's own table calls "met on the schematic" because not every block is
+drawn.
 
 | row | specification | worst | corner | at tt | source |
 |---|---|---|---|---|---|
@@ -50,7 +51,12 @@ block is drawn.
 | supply current after done | 4.4 mA or less at tt | | | 3.27 mA | extracted core |
 | tone gain of the whole circuit after done | 13 dB or more | 22.29 dB | ss_hot | 23.43 dB | extracted core |
 | Edwards-Sinsky mu, 0.1 to 5 GHz, all codes | 1 or more | 1.001 | tt | 1.001 | extracted core |
-| IIP3 from the model | -12 dBm or more | not measured | | | |
+| IIP3 at 920 MHz | -12 dBm or more (stretch -8 dBm) | -4.13 dBm | ss_hot | -1.19 dBm | model |
+| model against transistors, 920 MHz gain at the best code | 0.5 dB or less | 0.045 dB | ss_hot | 0.004 dB | model and extracted core |
+| failed checks of the search's testbench | none | 0 of 1945 | | | RTL in Icarus |
+| outputs unknown after reset | none | 0 | | | synthesised netlist in Icarus |
+| routed search: DRC and antenna violations | none | 0 | | | stock OpenROAD flow |
+| routed search: worst slack with a 5% derate, slow and fast corners | 0 ns or more | 0.623 and 0.156 ns | hold | | stock OpenROAD flow |
 
 `signoff/core.toml` adds one row on each drawn block alone:
 
@@ -65,12 +71,14 @@ The noise figure leaves out M1's gate and source resistance, which the extractio
 With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads 3.15 dB at ss_hot
 (one `rf` run outside CI, see the design notes).
 
-Two planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the
 checks catch a designer's slip:
 
 | fault | slip | caught by |
 |---|---|---|
 | `ce_half_side` | Ce drawn at half its side, in the schematic and the layout script together | the s11 row of `rf` |
+| `cascode_two_fingers` | M2 drawn with 2 fingers for 20, in the schematic and the layout script together | the iip3 row of `model` |
+| `state_reset_missing` | the search's state register left out of reset | the logic_reset row of `logic` (reset test on the synthesised netlist) |
 | `bank_strap_mirrored` | each bank switch strapped to the mirrored bit's units, in the layout script alone | LVS of tank_bank in `core.toml` |
 
 The layouts, made from the GDS by `make plots`:
@@ -84,40 +92,47 @@ The layouts, made from the GDS by `make plots`:
 | command | what it does |
 |---|---|
 | `make` | builds the search for d_cosim and the layout, then runs the whole circuit (`cal` bench) at tt, printing the found code, done time, centre error, gain, supply current and each code's held level |
-| `make test` | everything that CI runs: the pytest tests of the measurements, the development testbench of the search in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rfid_lna.toml` |
+| `make test` | everything that CI runs: the pytest tests of the measurements, the search's testbench in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rfid_lna.toml` |
 | `make layout` | draws lna_core and tank_bank into build/gds |
 | `make devices` | draws one device of each kind with the same script and runs DRC and LVS on them |
 | `make plots` | renders the layouts into doc/ |
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
 | `make samplers` | the two track-and-holds and the comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model |
+| `make iip3-transistors` | the transistors' own two-tone IIP3 at tt, outside CI (about 10 CPU-minutes) |
+| `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
+| `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |
+| `make -j4 datasheet` | the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep) and its plots, from those and from the last `signoff run` |
 
 Both `make` and `make test` install the Python packages that they import (requirements.txt).
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim and `ngspice vlnggen`), Verilator 5, Icarus Verilog,
-g++ and make, Python 3.11 with numpy, spicelib and pytest, KLayout with its Python module (named
-by `$PYTHON_EXE`), Magic and Netgen, and the sky130A PDK under `$PDK_ROOT`.
+The project needs ngspice 45 (with d_cosim and `ngspice vlnggen`), OpenVAF, Verilator 5, Icarus
+Verilog, g++ and make, Python 3.11 with numpy, spicelib, pytest and matplotlib, KLayout with its
+Python module (named by `$PYTHON_EXE`), Magic and Netgen, Yosys and OpenROAD with the stock
+OpenROAD flow under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
 Sign-off is the machine's `signoff` command. Its last line is the verdict, and only SIGNOFF PASS
 is signed off.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not
-built yet, each with its reason. At present the Verilog-A model, the logic's sign-off bench and
-flow, their two planted faults and the datasheet are still to come, and the detector margin misses
-its own bound at two crossings outside CI, so `signoff run` ends in SIGNOFF OPEN.
+`signoff/pending` lists what is still open, each with its reason. Every row of the specification
+is met, and `signoff run` of both configurations ends in SIGNOFF PASS. Our own detector-margin row
+misses its bound at two crossings of the specification's ranges, which run outside CI
+(`make crossings`), and stays listed.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, the top `rfid_lna` and the board parts |
-| logic/ | `cal_search.sv`, its d_cosim wrapper, a development testbench and their Makefile |
+| logic/ | `cal_search.sv`, its d_cosim wrapper, its testbench with a behavioural analog chain, the gate-level reset test, the flow script and its configuration |
 | benches/ | the ngspice decks and their post scripts |
-| meas/ | Python measurements on ngspice raw files (S-parameters, noise figure, tank centre, worst-code pick) |
+| meas/ | Python measurements on ngspice raw files (S-parameters, noise figure, tank centre, worst-code pick, the model's fit and two-tone intercept) |
+| model/ | the Verilog-A model of lna_core and tank_bank |
 | layout/ | `draw_core.py`, which draws lna_core and tank_bank, the device test cells and the plot script |
 | signoff/ | the configurations (`rfid_lna.toml` for every row, `core.toml` for the drawn blocks), the copy of the locked limits and the list of open items |
 | tests/ | pytest tests, `cases/` with the decks that they run, and `faults/` with the planted faults |
-| doc/ | design review, design notes and the layout pictures |
+| doc/ | the datasheet, design review, design notes, the plots and their script |

@@ -142,10 +142,9 @@ better (M1's ss_hot to tt current ratio 0.808 against 0.806).
 
 ## Rows still missed
 
-Every row that has a bench is met at the five corners and ten mismatch seeds, on the extracted
-core. Our `detector_margin` row is missed at two crossings, which run outside CI (below), and
-stands in `signoff/pending`. The rows of the model, the logic bench and the flow have no bench
-yet and stand there too.
+Every row of the specification is met at the five corners and ten mismatch seeds, on the
+extracted core, and the model, logic and flow rows are met too. Our `detector_margin` row is
+missed at two crossings, which run outside CI (below), and stands in `signoff/pending`.
 
 ## Budgets missed
 
@@ -161,6 +160,7 @@ Some budgets of the plan are missed, though the rows that they serve are met:
 | comparator noise | not budgeted | 0.24 mV rms at tt, 0.28 mV at ff_hot | estimate from `.noise` of the input pair at the start of evaluation, over 1/(2 t_int) |
 | bank step | 1.2% | 1.29% at ss_hot | the fixed part was trimmed down on the extracted core, so each unit is a larger share of the tank |
 | CPU time of one `cal` run | 4 minutes | 6.1 minutes | extracted core and bank (below) |
+| supply current with en low | below 1 uA | 0.61 to 0.69 uA, but 3.75 uA at ff_hot | five times the other corners at the hot fast corner, as leakage would be, though which devices carry it was not measured. From `make datasheet` (`standby` bench). The search's own cells are not in it, because d_cosim draws no supply current |
 
 ## R8: reset released together with enable
 
@@ -294,16 +294,105 @@ two ff crossings on 1.7 V, where a far code lands at 3.01 to 3.04% with its leve
 below the best. Those two cases stand in `signoff/pending`. The cap-low crossings use code 14,
 which keeps one spare code at the top end.
 
+## Model
+
+`model/rfid_lna.va` holds lna_core and tank_bank as their equations: Cin into the gate, Ct from
+gate to source and a small shunt from the gate to ground, M1 as i = gm1 v + gm3 v^3 behind a
+first-order transit lag, a share alpha of that current drawn from `ld` through the cascode, the
+tank as (c0 + n cu) in parallel with (g0 + n gu), and Cout with a small parasitic on `rfout`.
+The `model` bench fits it at each corner from one ngspice run of the extracted blocks: AC at all
+16 codes driven from the port and from a current at `ld`, with zero-volt sources on every pin, and
+a DC sweep of M1's gate through the flattened node of a second copy. The input network and gm1
+come from the pin currents at the best code, the tank from a least-squares fit over all codes,
+and gm3 keeps the DC sweep's gm3/gm1 ratio.
+
+Because the input network is taken at the best code, the 920 MHz gain there agrees almost
+exactly (0.004 dB at tt). The agreement at the other codes shows what the code-independent fit
+costs, and the bench prints it as `gain_err_max_db` (0.18 to 0.24 dB over the corners). The
+feedback from `ld` through M1's Cgd makes the gate's apparent shunt move with the code. A fit
+across codes with a feedback capacitor of about 5 fF was consistent, but it needed a negative
+gate conductance, so we kept the simpler model.
+
+Failures met while fitting:
+
+| failure | cause | fix |
+|---|---|---|
+| Ct of 1.74 pF, a gate shunt of -0.9 mS and a 1.4 dB gain error | Ct and the gate's shunt cannot be told apart over a narrow band from the input current alone, because the source follows the gate | Ct and gm1 from the source pin's current, the shunt from the rfin current |
+| Ct fitted at 0.83 pF | M1's drain current lags v_gs by about 7 degrees at 920 MHz, and a real gm pushed that lag into Ct | a transit lag tau of about 22 ps in the model |
+| the model's transient stopped with "timestep too small" | a negative fitted gate capacitance | the shunt is held passive (gg at least 1 uS, Cgp at least 0), and the raw fit is printed as `gg_fit` and `cgp_fit`. Only ss_hot needs it (-14.5 uS) |
+| a fundamental slope of 0.949 under the planted fault | tones at -40 to -30 dBm compressed the slipped circuit | tones at -50, -45 and -40 dBm, where the per-power IIP3 agrees within 0.01 dB down to -60 dBm |
+| the bench crashed under the planted fault | a cubic with positive gm3 has no compression point | `p1db_dbm` is printed only when gm3 is negative |
+
+The transistors' own two-tone run (`make iip3-transistors`, tt, code 7, tones at -40, -35 and
+-30 dBm, 2 us records) gives -2.24 dBm with slopes 0.996 and 3.047, against -1.19 dBm from the
+model at the same corner and code. The fundamentals agree to four digits, and the transistors'
+IM3 is 1.8 dB higher. The likely cause is what a pure cubic leaves out (M1's gm2 working through
+the source feedback, and the cascode's own curvature), which was not tested further. The run took
+3 min 31 s of wall time and 9 min 46 s of CPU time.
+
+For the planted fault aimed at the model we tried several slips in the bias before settling on
+M2 drawn with 2 fingers for 20, which pushes M1 into triode (its drain at 47 mV instead of
+382 mV at tt) and takes iip3_dbm to -13.4 to -20.4 dBm at the five corners:
+
+| slip | iip3_dbm |
+|---|---|
+| Rref1 at 39.5 um instead of 3.95 um | -11.2 to -12.6, and -6.5 at ff_cold |
+| Rref2 at 55 um | +2.4 at tt (gm3 turns positive near its sweet spot) |
+| Rref2 at 0.55 um | -3.2 at tt, -7.5 at ss_hot |
+| Rref1 and Rref2 swapped | -3.9 to -7.2 |
+| M3 at 30.5 um | -12.3 at tt, -11.9 at ss_hot |
+
+IIP3 is sensitive to the cascode's bias, so a change to M2 or to the `cg` tap of the reference
+string should be followed by a `model` run at every corner.
+
+## Logic bench and reset test
+
+The `logic` bench runs `logic/tb_cal_search.sv` in Icarus around `logic/tb_analog_chain.sv`, a
+behavioural tank, detector, pair of track-and-holds, comparator with an offset and the code
+multiplexer. Each code's level comes from a resonance with a centre, a Q of 6.5, a step of 1.2%
+and a 120 mV amplitude. A reference search on the same table gives the expected code, and the
+found level must lie within the comparator's offset of the highest level. It runs 69 searches
+(every code as the centre, centres between codes and beyond both ends, offsets of 0 and
++-2.5 mV), 38 restarts by en and by cal_bypass at every phase, 11 resets in mid-search and 48
+toggles of en, cal_bypass, code_in and cmp after done, 1945 checks in all.
+
+The reset test runs `logic/tb_cal_search_reset.sv` on the netlist from the flow's synthesis,
+with the kit's functional cell models. With the state register left out of reset it reports 11
+unknown outputs, while the same test on the RTL reports none. The RTL testbench catches that slip
+too (728 failed checks), because a reset given after done leaves the search in Done. Fourteen
+slips of the RTL, each run once on a copy, were caught by the testbench except one, a best code
+not cleared on restart, which behaves exactly as the clean RTL because code 0 always overwrites
+it.
+
+## Stock flow
+
+`logic/flow.sh` runs the kit's stock flow on `cal_search` in an 80 by 80 um die, then times the
+routed database itself with OpenROAD, one corner at a time, after extraction with the kit's
+OpenRCX rules. The search has 209 cells after routing (1856 um2, 52% of the core), 34 of them
+flip-flops.
+
+| trap | cause | fix |
+|---|---|---|
+| the flow stopped at -0.08 ns (RSZ-0062) | `trk_a` and `trk_b` leave the negedge flop, so only half a period is left for them, and a 3 ns output delay used it up | 1 ns of output delay, because every load of the search is on the same die |
+| the slow corner is slower cold | at 1.6 V the cold cells are slower on the longest path (setup 1.243 ns cold, 1.537 ns hot) | our own timing also runs ss_n40C_1v60 and takes the smaller figure. The flow itself repairs only ss_100C_1v60 |
+| a clean report cannot be told from a missing one | the router's DRC report and the antenna log are empty when clean | the counts come from the route's metrics and the last DRT-0199 and ANT-0002 lines of its log, each of which must be there |
+| IFP-0028 and GPL-0302 | the core's corner was off the site grid, and the density too low | the core on the grid and the platform's density |
+| reset removal is not repaired | the flow's hold repair does not cover the removal checks from `reset_sync[1]` | they are counted in our hold figure, at 0.42 ns now |
+
 ## CPU time
 
 | run | CPU time | how it was measured |
 |---|---|---|
 | one `cal` run at tt, schematic | 200 s | `time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time, before the layout |
 | one `cal` run at tt, extracted core and bank | 369 s | the same command on the extracted core, user time |
-| whole CI run | 117 CPU-minutes, 17 min 53 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
+| whole CI run, before the model, logic and flow benches | 117 CPU-minutes, 17 min 53 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone with an empty HOME, user plus system time |
+| one `model` run | 10 to 12 s | `time signoff sim signoff/rfid_lna.toml model --corner C`, user time, at each corner |
+| one `flow` run | 111 s on 2 threads | `time signoff sim signoff/rfid_lna.toml flow`, user time (98 s of wall time) |
+| one `logic` run | 6 s | `time signoff sim signoff/rfid_lna.toml logic`, user time |
+| whole CI run with every row | 127.5 CPU-minutes, 19 min 34 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone of c8ecf87 with an empty HOME, user plus system time |
 
 The extracted `cal` run misses the plan's 4 minutes. The extracted netlists hold every finger as
 a device of its own (93 devices in lna_core and 136 in tank_bank) and 218 wiring capacitors, and
-no other cause was measured. The whole run stays inside
-the plan's 150 CPU-minutes and 30 minutes of wall time. On a 2-core machine it would take about
-an hour, inside CI's 2 hours.
+no other cause was measured. The whole run stays inside the plan's 150 CPU-minutes and the
+specification's 30 minutes of wall time. On a 2-core machine it would take about an hour, inside
+CI's 2 hours.

@@ -1,0 +1,257 @@
+# vio-tuned-rfid-lna datasheet
+
+vio-tuned-rfid-lna is a 920 MHz low-noise amplifier for the receive path of a UHF RFID reader, in
+SKY130 on one 1.8 V supply. It is an inductively degenerated cascode (M1 and M2) with a MIM
+capacitor Ce from gate to source, and it drives an off-chip tank at `ld`. At power-up a search
+steps a 4-bit MIM bank on the tank while a peak detector, two track-and-holds and a StrongARM
+comparator keep the code that gives the largest 920 MHz level, so the tank ends up centred on the
+carrier at every corner. The code then stays put until the next reset.
+
+The IP needs three inductors and the mixer on the board or elsewhere on the die: Lg from the 50 ohm
+port to `rfin`, Ls from `ls` to ground, and Ld from `vdd` to `ld`. Every figure below was
+simulated with Lg 22 nH (Q 30), Ls 3.3 nH (Q 15), Ld 8 nH (Q 8) and a mixer input of 2 kohm in
+parallel with 150 fF on `rfout`.
+
+## Block diagram
+
+```
+          Lg (Q 30)                 lna_core                    Ld (Q 8) to vdd
+ port --+--LLL-- rfin --Cin--+-- M1 -- M2 (cascode) -- ld --+-------+-- Cout -- rfout -- mixer 2k || 150f
+ 50 ohm                      Ce  |                          |       |
+ source                      +-- ls -- Ls (Q 15) to vss     |   tank_bank <-- code_mux <-- code[3:0] from logic
+                                                            |                    ^-------- code_in, cal_bypass
+                                                         peak_det (AC-coupled)
+                                                            | vdet
+                                              +-------------+-------------+
+                                        track_hold a               track_hold b
+                                              | vhold_a                   | vhold_b
+                                              +------- strongarm ---------+
+                                                           | cmp
+                                   cal_search (clk, rst_n, en, cal_bypass) --> code[3:0], done
+
+ bias  Rref -- M3 (mirror) -- Rb -- M1 gate, with a switch across Rb while fast is 1
+```
+
+| block | contents |
+|---|---|
+| lna_core | M1 (80 um, 40 fingers), cascode M2, Ce, Cin, Cout, the mirror M3 with Rref and Rb, enable and fast-charge switches |
+| tank_bank | fixed MIMs and 15 switched unit MIMs (bits of 1, 2, 4 and 8 units) in a common-centroid array, with their switches and drivers |
+| code_mux | passes `code_in` to the bank while `cal_bypass` is 1, otherwise the searched code |
+| peak_det | AC-coupled source-follower peak detector on `ld`, with a reset |
+| track_hold | two identical track-and-holds that take turns holding the best level |
+| strongarm | StrongARM comparator with an SR latch |
+| cal_search | the search, synthesisable SystemVerilog |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| rfin | input | RF input after the external Lg, DC-blocked on chip |
+| ls | inout | source of M1, to the external Ls |
+| ld | inout | tank node, to the external Ld |
+| rfout | output | to the mixer input, AC-coupled |
+| en | input | 1 turns the amplifier on, 0 turns every analog block off |
+| rst_n | input | active low, asynchronous assertion, released through a two-flop synchroniser. Starts a new search when released |
+| clk | input | calibration clock, 100 MHz nominal, at least 81.3 MHz |
+| cal_bypass | input | 1 gives the bank `code_in` instead of the searched code |
+| code_in[3:0] | input | bank code while `cal_bypass` is 1 |
+| code[3:0] | output | the searched code |
+| done | output | 1 once the search has ended. The code then holds until `rst_n` is asserted, whatever `en`, `cal_bypass` and `code_in` do |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.7 to 1.9 V |
+| temperature | -40 to 85 C |
+| carrier during calibration | 920 MHz, -25 dBm available at the port |
+| calibration clock | 100 MHz nominal, 81.3 MHz minimum for the 2 us row |
+| source | 50 ohm |
+| load | 2 kohm in parallel with 150 fF |
+
+The five corners of every table are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
+85 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 85 C). The slow corners take the kit's high
+resistor and capacitor corners, the fast ones the low.
+
+## Performance
+
+| figure | specification | tt | worst | at | source | run |
+|---|---|---|---|---|---|---|
+| gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.44 dB | 22.35 dB | ss_hot | extraction | CI, `cal` |
+| tone gain of the whole circuit after done | at least 13 dB | 23.43 dB | 22.29 dB | ss_hot | extraction | CI, `cal` |
+| noise figure, 50 ohm source | at most 3.5 dB (stretch 2.5 dB at tt) | 1.91 dB | 3.01 dB | ss_hot | extraction | CI, `rf` |
+| S11, 910 to 930 MHz, all 16 codes | at most -10 dB | -23.29 dB | -11.88 dB | ss_hot | extraction | CI, `rf` |
+| Edwards-Sinsky mu, 0.1 to 5 GHz, all 16 codes | at least 1 | 1.001 | 1.001 | tt | extraction | CI, `rf` |
+| tank centre after calibration | within 3% | 0.24% (code 7) | 0.38% | ss_hot | extraction | CI, `cal` |
+| tank centre, ten fixed mismatch seeds, offsets untrimmed | within 3% | | 2.20% | tt, seed 2 | extraction | CI, `cal` |
+| calibration done after reset release, 100 MHz clock | at most 2 us | 1.6252 us | 1.6253 us | ss_cold | extraction | CI, `cal` |
+| supply current after done | at most 4.4 mA at tt | 3.27 mA | | | extraction | CI, `cal` |
+| IIP3 | at least -12 dBm (stretch -8 dBm) | -1.19 dBm | -4.13 dBm | ss_hot | model | CI, `model` |
+| model against transistors, 920 MHz gain at the best code | at most 0.5 dB | 0.004 dB | 0.045 dB | ss_hot | model and extraction | CI, `model` |
+| tank centre, en raised 300 ns after reset release (own row) | within 3% | 0.24% | 0.74% | ss_cold | extraction | CI, `cal_en_late` |
+| tank centre, Ld 5% high (own row, ss corners) | within 3% | | 0.35% | ss_hot | extraction | CI, `cal_ld_high` |
+| detector margin over the comparator's 3 sigma (own row) | at least 8.5 mV | 11.78 mV | 9.05 mV | ss_hot | extraction | CI, `cal` |
+
+Every row is met at each of its corners. "Own row" marks a row that the project added to the
+specification's list to guard a case found in the design review.
+
+The source column says where each figure comes from. "Extraction" means that lna_core and
+tank_bank are simulated as their capacitance-only extraction from the layout, while code_mux,
+peak_det, the track-and-holds and the comparator are transistor schematics with junction areas
+and estimated wire loads, and the search runs in ngspice through d_cosim. "Model" means the
+Verilog-A model of lna_core and tank_bank, fitted at that corner to the extracted blocks by the
+same bench. Every figure marked CI comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on
+a fresh clone of commit c8ecf87 (19 min 34 s of wall time on 8 cores).
+
+The noise figure leaves out M1's gate, contact and source resistance, which a capacitance-only
+extraction does not see. With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads
+3.15 dB at ss_hot (one `rf` run outside CI, kept in the design notes).
+
+![Gain and S11 against frequency at every code](gain_s11.png)
+
+![Gain and noise figure at the five corners](corners.png)
+
+## Linearity
+
+IIP3 comes from the model, because a two-tone record of 2 us on the transistors at every corner is
+too long for CI. The model bench fits the model at each corner from AC runs of the extracted
+blocks at all 16 codes and a DC sweep of M1's gate, checks its 920 MHz gain against the
+transistors, and then runs two tones at 919.5 and 920.5 MHz at -50, -45 and -40 dBm each. The
+record is 2 us, the tones' common period, and the slopes of the fundamental and of IM3 must lie
+within 1 +- 0.05 and 3 +- 0.15.
+
+| corner | best code | gain, transistors | gain, model | error at best code | largest error, all codes | IIP3 | P1dB | input Q |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 23.72 dB | 23.72 dB | 0.004 dB | 0.21 dB | -1.19 dBm | -12.1 dBm | 1.35 |
+| ss_cold | 2 | 23.27 dB | 23.27 dB | 0.004 dB | 0.24 dB | -2.34 dBm | -12.8 dBm | 1.20 |
+| ss_hot | 2 | 22.62 dB | 22.58 dB | 0.045 dB | 0.18 dB | -4.13 dBm | -14.5 dBm | 1.18 |
+| ff_cold | 14 | 23.85 dB | 23.85 dB | 0.002 dB | 0.20 dB | 1.02 dBm | -10.0 dBm | 1.58 |
+| ff_hot | 13 | 23.54 dB | 23.54 dB | 0.002 dB | 0.20 dB | -0.38 dBm | -11.5 dBm | 1.55 |
+
+Gains here are the `model` bench's small-signal AC at 920 MHz without the detector on `ld`, so
+they differ a little from the `cal` figures above. P1dB comes from a single tone into the model.
+The gate swing at tt is 2.52 times the port voltage, against 2Q = 2.71 from the fitted Ct alone
+(`gate_swing` of `signoff sim signoff/rfid_lna.toml model --corner tt`).
+
+The model is fitted at the best code, so its gain there agrees almost exactly. Across all 16 codes
+it stays within 0.24 dB of the transistors (`gain_err_max_db`). At tt the transistors' own
+two-tone run (`make iip3-transistors`, code 7, tones at -40, -35 and -30 dBm, 2 us records) gives
+-2.24 dBm, so the model reads about 1 dB high. The fundamentals agree to four digits, and the
+transistors' IM3 is 1.8 dB higher than the model's. Every corner keeps more than 6 dB of margin
+to the specification's -12 dBm even after that correction.
+
+## Calibration
+
+After `rst_n` is released, the search waits two clocks in the synchroniser, holds `fast` and the
+detector on for 32 clocks while both holds track the detector, and then spends 8 clocks on each of
+the 16 codes. Done therefore comes 162.5 clocks after release, which is 1.625 us at 100 MHz. The
+2 us row needs a clock of 81.3 MHz or more.
+
+![Calibration on a -25 dBm carrier at tt](calibration.png)
+
+The search keeps the code with the largest detector level, which is the code whose tank centre
+lies nearest the carrier. We define the tank centre as the frequency where the admittance at `ld`
+has no imaginary part. The peak of abs(Z) at `ld` lies a little higher, as it does in any tank
+whose loss sits in series with its inductor or capacitors rather than across it:
+
+| corner | found code | tank centre | peak of abs(Z) | centre error | detector margin |
+|---|---|---|---|---|---|
+| tt | 7 | 922.16 MHz | 930.82 MHz | 0.24% | 11.78 mV |
+| ss_cold | 2 | 923.27 MHz | 932.11 MHz | 0.36% | 10.27 mV |
+| ss_hot | 2 | 923.52 MHz | 932.39 MHz | 0.38% | 9.05 mV |
+| ff_cold | 14 | 917.06 MHz | 925.69 MHz | 0.32% | 20.58 mV |
+| ff_hot | 14 | 917.26 MHz | 925.83 MHz | 0.30% | 9.16 mV |
+
+These come from CI's `cal` runs. The peak of abs(Z) lies 0.93 to 0.96% above the centre.
+
+The detector margin is the held level of the found code over the highest level of any code centred
+more than 3% from the carrier. It must exceed 3 sigma of the comparator's threshold (8.5 mV), so
+that an untrimmed offset cannot pick a far code. It is met at every corner (table above), but at
+two crossings of the specification's ranges (ff, 85 C, 1.7 V) it reads 8.50 and 8.02 mV. At those
+points the far code still lands within 3.04% of the carrier.
+
+Each corner keeps at least one spare code at both ends of the range:
+
+| corner | lowest centre (code 15) | highest centre (code 0) | largest step |
+|---|---|---|---|
+| tt | 858.5 MHz | 995.3 MHz | 1.25% |
+| ss_cold | 811.0 MHz | 946.7 MHz | 1.29% |
+| ss_hot | 811.2 MHz | 946.9 MHz | 1.29% |
+| ff_cold | 911.0 MHz | 1048.3 MHz | 1.20% |
+| ff_hot | 911.2 MHz | 1048.8 MHz | 1.20% |
+
+These come from CI's `rf` runs, with the bank code set by pins. At the ff corners the search finds
+code 14 and code 15 is the spare below the carrier.
+
+## Power
+
+| condition | supply current | source and run |
+|---|---|---|
+| after done, tt | 3.27 mA | extraction, CI (`cal`) |
+| after done, ss_cold and ss_hot | 2.47 and 2.57 mA | extraction, CI (`cal`) |
+| after done, ff_cold and ff_hot | 4.14 and 4.23 mA | extraction, CI (`cal`) |
+| en low, tt | 0.69 uA | extraction, `make datasheet` (`standby`) |
+| en low, ss_cold and ss_hot | 0.61 and 0.68 uA | extraction, `make datasheet` (`standby`) |
+| en low, ff_cold | 0.68 uA | extraction, `make datasheet` (`standby`) |
+| en low, ff_hot | 3.75 uA | extraction, `make datasheet` (`standby`) |
+
+The standby figures are the mean supply current over the last 500 ns of a 1.5 us transient with
+`en` low, the clock running and the carrier present. The port-to-mixer tone gain is then -34 to
+-37 dB. At ff_hot the current is five times that of the other corners, as leakage would be,
+though which devices carry it was not measured.
+
+Neither the standby figures nor those after done include the search's standard cells, because
+d_cosim draws no supply current. The flow's power report for the routed search, with its default
+switching activity, gives 0.25 mW with the slow Liberty and 0.37 mW with the fast one, mostly in
+the clock tree and the flip-flops (CI's `flow` run). The cells draw this whenever the clock runs,
+so stopping the clock after done saves about 0.15 to 0.2 mA.
+
+## Without a tone or a clock
+
+With no carrier the search still ends on time (done after 1.6252 us at tt), but the code it keeps
+is set by offsets and is of no use (code 15 at tt). Give the carrier before releasing `rst_n`, or
+release `rst_n` again once it is there.
+
+With no clock the search never starts. The synchroniser keeps the logic in reset, so `done` stays
+low, the bank holds code 0 and `fast` stays on, which keeps the switch across Rb closed. The
+amplifier still runs (3.30 mA and 20.2 dB of tone gain at tt, with the tank off-centre at code 0).
+
+These figures come from `make datasheet` (benches `cal_no_tone` and `cal_no_clock` at tt).
+
+## Calibration logic
+
+| figure | value | limit | run |
+|---|---|---|---|
+| failed checks of the logic testbench | 0 of 1945 | 0 | CI (`logic`) |
+| outputs unknown after reset, gate-level netlist | 0 | 0 | CI (`logic`) |
+| violations after routing (DRC and antenna) | 0 | 0 | CI (`flow`) |
+| worst slack, slow corner, 5% derate | 0.623 ns (hold) | at least 0 | CI (`flow`) |
+| worst slack, fast corner, 5% derate | 0.156 ns (hold) | at least 0 | CI (`flow`) |
+| cells after routing | 209 (1856 um2) | | CI (`flow`) |
+
+The slow corner uses the kit's ss_100C_1v60 and ss_n40C_1v60 Liberty, and the fast one
+ff_n40C_1v95. Both are pessimistic for the 1.7 to 1.9 V supply of the IP.
+
+## Layout
+
+lna_core and tank_bank are drawn by a script and pass DRC (the kit's KLayout deck and Magic's full
+rules) and LVS in `signoff run signoff/core.toml`.
+
+| block | area | extracted wiring capacitance |
+|---|---|---|
+| lna_core | 14430 um2 | 1211 fF |
+| tank_bank | 9104 um2 | 475 fF |
+| cal_search (stock flow) | 6400 um2 (80 by 80 um die) | |
+
+The areas and wiring come from CI's `signoff run signoff/core.toml`, which also judges two rows of
+our own on the drawn blocks alone: S11 of lna_core with one fixed MIM as its tank (-12.29 dB,
+bound -11 dB) and the largest step of tank_bank on an 8 nH inductor (1.37%, bound 1.5%).
+
+![tank_bank](tank_bank.png)
+
+![lna_core](lna_core.png)
+
+The plots of this datasheet are made by `doc/plots.py` (`make datasheet`), the sweep from the
+datasheet's own `sweep` run and the corner and calibration plots from CI's run of commit c8ecf87.
+The layouts are rendered by `layout/plot_layout.py` (`make plots`).
