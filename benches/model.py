@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import model_fit, raw
+from meas import model_fit, raw, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 BOARD = ROOT / "circuits" / "board.sp"
@@ -15,6 +15,9 @@ BOARD = ROOT / "circuits" / "board.sp"
 CARRIER = 920e6
 CODES = range(16)
 AC_POINTS = "lin 5 900e6 940e6"
+
+# the model's gain against frequency, for its resonance at each code (920 MHz lies on the grid)
+SWEEP_POINTS = "lin 201 700e6 1.2e9"
 SOURCE_OHMS = 50.0
 GATE_FLOOR = 1e-6
 
@@ -230,7 +233,7 @@ def model_ac_deck(parameters, vdd):
         ]
     saved = " ".join(f"v(port{code}) v(rfout{code})" for code in CODES)
     lines += ["", ".control", "set num_threads=1", "set filetype=binary",
-              f"ac lin 1 {CARRIER:g} {CARRIER:g}", f"write model_ac.raw {saved}", "quit", ".endc", ".end", ""]
+              f"ac {SWEEP_POINTS}", f"write model_ac.raw {saved}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -321,7 +324,11 @@ def main():
 
         run(model_ac_deck(parameters, vdd), folder, "model_ac")
         plot = raw.read(folder / "model_ac.raw").plot("AC")
-        model_gain = {code: float(20 * np.log10(abs(plot[f"v(rfout{code})"][0] / plot[f"v(port{code})"][0]))) for code in CODES}
+        model_gain, resonance = {}, {}
+        for code in CODES:
+            response = np.abs(plot[f"v(rfout{code})"] / plot[f"v(port{code})"])
+            model_gain[code] = float(20 * np.log10(abs(rf.value_at(plot["frequency"], response, CARRIER))))
+            resonance[code] = float(plot["frequency"][int(np.argmax(response))])
 
         run(model_two_tone_deck(parameters, best, vdd), folder, "model_tran")
         plot = raw.read(folder / "model_tran.raw").plot("Transient")
@@ -337,9 +344,9 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print("code  transistors_db  model_db")
+    print("code  transistors_db  model_db  model_peak_mhz")
     for code in CODES:
-        print(f"{code:4d}  {gain[code]:14.2f}  {model_gain[code]:8.2f}")
+        print(f"{code:4d}  {gain[code]:14.2f}  {model_gain[code]:8.2f}  {resonance[code] / 1e6:14.1f}")
     print("power_dbm  fundamental_v  im3_v")
     for power, tone, product in zip(POWERS_DBM, fundamental, im3):
         print(f"{power:9.1f}  {tone:13.4e}  {product:9.3e}")
@@ -355,6 +362,8 @@ def main():
     print(f"gain_model_db = {model_gain[best]:.3f}")
     print(f"gain_err_db = {abs(model_gain[best] - gain[best]):.3f}")
     print(f"gain_err_max_db = {max(abs(model_gain[code] - gain[code]) for code in CODES):.3f}")
+    print(f"peak_code0_mhz = {resonance[CODES[0]] / 1e6:.1f}")
+    print(f"peak_code15_mhz = {resonance[CODES[-1]] / 1e6:.1f}")
     print(f"slope_fundamental = {slope_fundamental:.3f}")
     print(f"slope_im3 = {slope_im3:.3f}")
 

@@ -32,6 +32,10 @@ def save(figure, name, runs):
     print(f"wrote {path.relative_to(ROOT)}")
 
 
+def shown(folder):
+    return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+
+
 def gain_and_match(sweep_folder):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, 6.0))
     colours = plt.cm.viridis(np.linspace(0, 1, CODES))
@@ -51,7 +55,7 @@ def gain_and_match(sweep_folder):
     top.set_title("Gain and S11 at every bank code, tt, extracted core and bank")
     scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, CODES - 1))
     figure.colorbar(scale, ax=[top, bottom], label="bank code")
-    save(figure, "gain_s11.png", f"{sweep_folder.relative_to(ROOT)}")
+    save(figure, "gain_s11.png", f"{shown(sweep_folder)}")
 
 
 def corner_rows(run_folder):
@@ -81,7 +85,7 @@ def across_corners(run_folder):
     right.set_ylim(0, 4)
     left.set_title("Gain and noise figure by corner (dashed: limits)")
     figure.tight_layout()
-    save(figure, "corners.png", f"{run_folder.relative_to(ROOT) if run_folder.is_relative_to(ROOT) else run_folder}/spec/values.csv")
+    save(figure, "corners.png", f"{shown(run_folder)}/spec/values.csv")
 
 
 def calibration(run_folder):
@@ -105,7 +109,26 @@ def calibration(run_folder):
     bottom.grid(alpha=0.3)
     top.set_title("Calibration on a -25 dBm carrier, tt")
     figure.tight_layout()
-    save(figure, "calibration.png", f"{run_folder.relative_to(ROOT) if run_folder.is_relative_to(ROOT) else run_folder}/spec/cal/tt")
+    save(figure, "calibration.png", f"{shown(run_folder)}/spec/cal/tt")
+
+
+def model_against_transistors(run_folder, sweep_folder):
+    model = raw.read(run_folder / "spec" / "model" / "tt" / "model_ac.raw").plot("AC")
+    figure, axis = plt.subplots(figsize=(WIDTH, 3.8))
+    for code, colour in zip((0, 7, 15), ("tab:blue", "tab:green", "tab:red")):
+        ac = raw.read(sweep_folder / f"sweep_{code}.raw").plot("AC")
+        axis.plot(ac["frequency"] / 1e6, 20 * np.log10(np.abs(ac["v(rfout)"] / ac["v(port)"])), color=colour,
+                  lw=1.5, label=f"code {code}, transistors")
+        axis.plot(model["frequency"] / 1e6, 20 * np.log10(np.abs(model[f"v(rfout{code})"] / model[f"v(port{code})"])),
+                  color=colour, ls="--", lw=1, label=f"code {code}, model")
+    axis.axvline(920, color="grey", ls=":", lw=1)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain to mixer input (dB)")
+    axis.set_title("Model against the extracted core and bank, tt")
+    axis.legend(fontsize=7, ncol=3, loc="lower center")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, "model.png", f"{shown(run_folder)}/spec/model/tt and {shown(sweep_folder)}")
 
 
 def main():
@@ -117,6 +140,7 @@ def main():
         gain_and_match(arguments.sweep.resolve())
         across_corners(arguments.run.resolve())
         calibration(arguments.run.resolve())
+        model_against_transistors(arguments.run.resolve(), arguments.sweep.resolve())
     except (raw.RawFileError, OSError, KeyError) as error:
         sys.exit(f"plots: {error}")
 

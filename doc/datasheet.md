@@ -112,7 +112,7 @@ extraction does not see. With an estimated 5.1 ohm at the gate and 2.0 ohm at th
 
 ![Gain and noise figure at the five corners](corners.png)
 
-## Linearity
+## Model and linearity
 
 IIP3 comes from the model, because a two-tone record of 2 us on the transistors at every corner is
 too long for CI. The model bench fits the model at each corner from AC runs of the extracted
@@ -133,6 +133,12 @@ Gains here are the `model` bench's small-signal AC at 920 MHz without the detect
 they differ a little from the `cal` figures above. P1dB comes from a single tone into the model.
 The gate swing at tt is 2.52 times the port voltage, against 2Q = 2.71 from the fitted Ct alone
 (`gate_swing` of `signoff sim signoff/rfid_lna.toml model --corner tt`).
+
+The model's own AC from 700 MHz to 1.2 GHz gives its resonance against code. At tt its gain peaks
+at 987.5, 925.0 and 870.0 MHz at codes 0, 7 and 15 (on a 2.5 MHz grid), against 984, 923 and
+870 MHz in the transistors' `sweep` run, which also carries the detector on `ld`.
+
+![Model against the extracted core and bank at tt](model.png)
 
 The model is fitted at the best code, so its gain there agrees almost exactly. Across all 16 codes
 it stays within 0.24 dB of the transistors (`gain_err_max_db`). At tt the transistors' own
@@ -253,5 +259,6 @@ bound -11 dB) and the largest step of tank_bank on an 8 nH inductor (1.37%, boun
 ![lna_core](lna_core.png)
 
 The plots of this datasheet are made by `doc/plots.py` (`make datasheet`), the sweep from the
-datasheet's own `sweep` run and the corner and calibration plots from CI's run of commit c8ecf87.
+datasheet's own `sweep` run and the corner, calibration and model plots from CI's run of commit
+c8ecf87.
 The layouts are rendered by `layout/plot_layout.py` (`make plots`).
