@@ -30,7 +30,7 @@ lna_core and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS (
 signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates their
 capacitance-only extraction, while the detector, the samplers, the comparator, the multiplexer and
 the search stay schematic (transistors with junction areas and estimated wire loads). The figures
-below come from that run, in `.ci/run` on a fresh clone of commit c8ecf87, on the five corners of
+below come from that run, in `.ci/run` on a fresh clone of commit c53de01, on the five corners of
 the specification and ten fixed mismatch seeds at tt. That run ends in SIGNOFF PASS. The datasheet
 gives every figure at each corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks

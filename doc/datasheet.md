@@ -102,7 +102,8 @@ peak_det, the track-and-holds and the comparator are transistor schematics with 
 and estimated wire loads, and the search runs in ngspice through d_cosim. "Model" means the
 Verilog-A model of lna_core and tank_bank, fitted at that corner to the extracted blocks by the
 same bench. Every figure marked CI comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on
-a fresh clone of commit c8ecf87 (19 min 34 s of wall time on 8 cores).
+a fresh clone of commit c53de01 (20 min 31 s of wall time on 8 cores). Commits c8ecf87 and
+ba55fdc gave the same figures.
 
 The noise figure leaves out M1's gate, contact and source resistance, which a capacitance-only
 extraction does not see. With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads
@@ -121,13 +122,13 @@ transistors, and then runs two tones at 919.5 and 920.5 MHz at -50, -45 and -40 
 record is 2 us, the tones' common period, and the slopes of the fundamental and of IM3 must lie
 within 1 +- 0.05 and 3 +- 0.15.
 
-| corner | best code | gain, transistors | gain, model | error at best code | largest error, all codes | IIP3 | P1dB | input Q |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 23.72 dB | 23.72 dB | 0.004 dB | 0.21 dB | -1.19 dBm | -12.1 dBm | 1.35 |
-| ss_cold | 2 | 23.27 dB | 23.27 dB | 0.004 dB | 0.24 dB | -2.34 dBm | -12.8 dBm | 1.20 |
-| ss_hot | 2 | 22.62 dB | 22.58 dB | 0.045 dB | 0.18 dB | -4.13 dBm | -14.5 dBm | 1.18 |
-| ff_cold | 14 | 23.85 dB | 23.85 dB | 0.002 dB | 0.20 dB | 1.02 dBm | -10.0 dBm | 1.58 |
-| ff_hot | 13 | 23.54 dB | 23.54 dB | 0.002 dB | 0.20 dB | -0.38 dBm | -11.5 dBm | 1.55 |
+| corner | best code | gain, transistors | gain, model | error at best code | largest error, all codes | IIP3 | P1dB | input Q | model peak, code 0 and 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 23.72 dB | 23.72 dB | 0.004 dB | 0.21 dB | -1.19 dBm | -12.1 dBm | 1.35 | 987.5 and 870.0 MHz |
+| ss_cold | 2 | 23.27 dB | 23.27 dB | 0.004 dB | 0.24 dB | -2.34 dBm | -12.8 dBm | 1.20 | 937.5 and 825.0 MHz |
+| ss_hot | 2 | 22.62 dB | 22.58 dB | 0.045 dB | 0.18 dB | -4.13 dBm | -14.5 dBm | 1.18 | 932.5 and 827.5 MHz |
+| ff_cold | 14 | 23.85 dB | 23.85 dB | 0.002 dB | 0.20 dB | 1.02 dBm | -10.0 dBm | 1.58 | 1045.0 and 920.0 MHz |
+| ff_hot | 13 | 23.54 dB | 23.54 dB | 0.002 dB | 0.20 dB | -0.38 dBm | -11.5 dBm | 1.55 | 1042.5 and 922.5 MHz |
 
 Gains here are the `model` bench's small-signal AC at 920 MHz without the detector on `ld`, so
 they differ a little from the `cal` figures above. P1dB comes from a single tone into the model.
@@ -260,5 +261,5 @@ bound -11 dB) and the largest step of tank_bank on an 8 nH inductor (1.37%, boun
 
 The plots of this datasheet are made by `doc/plots.py` (`make datasheet`), the sweep from the
 datasheet's own `sweep` run and the corner, calibration and model plots from CI's run of commit
-c8ecf87.
+c53de01.
 The layouts are rendered by `layout/plot_layout.py` (`make plots`).

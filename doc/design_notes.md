@@ -390,6 +390,7 @@ flip-flops.
 | one `flow` run | 111 s on 2 threads | `time signoff sim signoff/rfid_lna.toml flow`, user time (98 s of wall time) |
 | one `logic` run | 6 s | `time signoff sim signoff/rfid_lna.toml logic`, user time |
 | whole CI run with every row | 127.5 CPU-minutes, 19 min 34 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone of c8ecf87 with an empty HOME, user plus system time |
+| the same, after the model's resonance sweep | 134.7 CPU-minutes, 20 min 31 s of wall time on 8 cores | the same command on c53de01 |
 
 The extracted `cal` run misses the plan's 4 minutes. The extracted netlists hold every finger as
 a device of its own (93 devices in lna_core and 136 in tank_bank) and 218 wiring capacitors, and
