@@ -53,9 +53,13 @@ cpin4 done 0 20f
 + v(xdut.y0) v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.vdet) v(xdut.vhold_a) v(xdut.vhold_b) v(xdut.cmp)
 + v(xdut.strobe) v(xdut.trk_a) v(xdut.trk_b)
 
+* The run ends 275 ns after done, which is read once the tone and supply current are measured.
+* A coarser step would tilt the held levels across the codes, so only the length is trimmed.
+.csparam tran_stop={2.2u + en_delay}
+
 .control
 set num_threads=1
-tran 20p 2.7u 0 20p
+tran 20p $&tran_stop 0 20p
 write cal_tran.raw
 
 * The logic's outputs read zero at an operating point, so the found code reaches the bank
