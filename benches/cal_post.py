@@ -91,6 +91,14 @@ def offset_margin(levels, centres, best):
     return levels[best] - worst_level, worst_code
 
 
+def nearest_code(centres):
+    """The code whose tank centre lies nearest the carrier, which a search with no offset finds."""
+    if not centres:
+        raise ValueError("no tank centres")
+    code, _ = pick.worst({step: abs(centre / CARRIER - 1) for step, centre in enumerate(centres)}, "min")
+    return code
+
+
 def mean_after(time, wave, start):
     keep = time >= start
     span = time[keep][-1] - time[keep][0]
@@ -142,6 +150,7 @@ def main(folder):
     print("code  centre_mhz  error_pct  held_v")
     for step in range(CODES):
         print(f"{step:4d}  {centres[step] / 1e6:10.2f}  {(centres[step] / CARRIER - 1) * 100:9.2f}  {levels[step]:.4f}")
+    print(f"best_code = {nearest_code(centres)}")
     print(f"margin_code = {worst_code}")
     print(f"offset_margin_mv = {margin * 1e3:.3f}")
 

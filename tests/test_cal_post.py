@@ -132,3 +132,16 @@ def test_offset_margin_needs_every_centre():
 def test_offset_margin_needs_a_far_code():
     with pytest.raises(ValueError):
         cal_post.offset_margin([0.4] * 16, [920e6 * (1 + 0.001 * code) for code in range(16)], 7)
+
+
+# code nearest the carrier
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_both_orders(order):
+    centres = [995e6, 960e6, 930e6, 917e6, 905e6][::order]
+    assert cal_post.nearest_code(centres) == (3 if order == 1 else 1)
+
+
+def test_nearest_code_needs_centres():
+    with pytest.raises(ValueError):
+        cal_post.nearest_code([])
