@@ -46,9 +46,16 @@ build/model/rfid_lna.osdi: model/rfid_lna.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the transistors' own two-tone IIP3 at typical, outside CI, beside the model's
-iip3-transistors: $(STAMP) layout model
-	signoff sim benches/model_transistors.toml iip3_transistors --corner tt --out build/iip3_transistors
+# the transistors' own two-tone IIP3 beside the model's, outside CI, at CORNER or at tt and ss_hot;
+# make -j2 iip3-transistors runs both corners at once
+IIP3_CORNERS := $(or $(CORNER),tt ss_hot)
+iip3-transistors: $(IIP3_CORNERS:%=build/iip3_transistors/%.log)
+
+build/iip3_transistors/%.log: $(STAMP) layout model FORCE
+	mkdir -p build/iip3_transistors
+	signoff sim benches/model_transistors.toml iip3_transistors --corner $* \
+	    --out build/iip3_transistors/$* > $@ 2>&1 || { cat $@; exit 1; }
+	grep -h "iip3_\|slope\|cpu_minutes" build/iip3_transistors/$*/spec/iip3_transistors/$*/command.log
 
 # whole circuit at typical
 cal: $(STAMP) logic layout model

@@ -26,6 +26,12 @@ SWEEP_SPAN = 0.12
 SWEEP_STEP = 0.002
 FIT_SPAN = 0.1
 
+# M1's gate and the drain node swept together, about the drain's bias
+SURFACE_STEP = 0.004
+DRAIN_SPAN = 0.3
+DRAIN_STEP = 0.025
+DRAIN_FIT_SPAN = 0.25
+
 # two tones and their third-order products, 2 us being their common period
 TONES = (919.5e6, 920.5e6)
 PRODUCTS = (918.5e6, 921.5e6)
@@ -119,9 +125,14 @@ def blocks_deck(header, netlist, vdd):
         "let bias = v(xcore.g1)",
         f"let low = bias - {SWEEP_SPAN}",
         f"let high = bias + {SWEEP_SPAN}",
-        "write model_op.raw v(xcore.g1) v(ls)",
+        "write model_op.raw v(xcore.g1) v(ls) v(ld)",
         f"dc vgate $&low $&high {SWEEP_STEP}",
         "write model_dc.raw v(xcore_b.g1) v(ls_b) i(vld_b)",
+        "",
+        "* the same with the drain node swept too; low and high live in the op plot",
+        "setplot op1",
+        f"dc vgate $&low $&high {SURFACE_STEP} vld_b {-DRAIN_SPAN} {DRAIN_SPAN} {DRAIN_STEP}",
+        "write model_surface.raw v(xcore_b.g1) v(ls_b) v(ld_b) i(vld_b)",
     ]
     for code in CODES:
         lines.append("")
@@ -150,6 +161,12 @@ def fit(folder):
     v_bias = float(bias["v(xcore.g1)"][0] - bias["v(ls)"][0])
     gm1_dc, gm2_dc, gm3_dc = model_fit.cubic(v_gs - v_bias, sweep["i(vld_b)"], FIT_SPAN)
 
+    # M1's drain sits near the edge of saturation, so the swing at ld reaches it through the cascode
+    surface = raw.read(folder / "model_surface.raw").plot("DC")
+    drain_terms = model_fit.drain_surface(surface["v(xcore_b.g1)"] - surface["v(ls_b)"] - v_bias,
+                                          surface["v(ld_b)"] - float(bias["v(ld)"][0]), surface["i(vld_b)"],
+                                          FIT_SPAN, DRAIN_FIT_SPAN)
+
     ac, tank = {}, {}
     for code in CODES:
         ac[code] = raw.read(folder / f"model_ac_{code}.raw").plot("AC")
@@ -174,10 +191,8 @@ def fit(folder):
     # The feedback from ld can make the gate's fitted shunt negative at some codes (-15 uS at ss_hot).
     # A negative shunt would let the model's gate run away, so we hold it passive (its conductance at
     # GATE_FLOOR, which keeps the gate's DC path), and gain_err_db shows what that costs.
-    extra = {"gg_fit": parameters["gg"], "cgp_fit": parameters["cgp"],
-             "gate_swing": float(abs(v_gs / run_a["v(port)"][carrier]))}
-    parameters["gg"] = max(parameters["gg"], GATE_FLOOR)
-    parameters["cgp"] = max(parameters["cgp"], 0.0)
+    extra = {"gate_swing": float(abs(v_gs / run_a["v(port)"][carrier]))}
+    clamped = model_fit.passive(parameters, {"gg": GATE_FLOOR, "cgp": 0.0})
 
     # Cout and the rfout parasitic from the current-driven runs, into the measured mixer load
     ratios, loads, freqs = [], [], []
@@ -189,7 +204,8 @@ def fit(folder):
     cout, cpo = model_fit.output_coupling(np.concatenate(freqs), np.concatenate(ratios), np.concatenate(loads))
 
     # The schematic has no rfout parasitic, and its fit can land a hair below zero.
-    cpo = max(cpo, 0.0)
+    parameters.update({"cout": cout, "cpo": cpo})
+    clamped.update(model_fit.passive(parameters, {"cpo": 0.0}))
 
     # tank: bank and core at ld, less the path through Cout, at 920 MHz
     admittance = []
@@ -197,18 +213,20 @@ def fit(folder):
         run_t = tank[code]
         v_ld = run_t["v(ld)"][carrier]
         y_load = run_t["i(vmix)"][carrier] / run_t["v(rfout)"][carrier]
-        y_coupling = model_fit.coupling_admittance(CARRIER, cout, cpo, y_load)
+        y_coupling = model_fit.coupling_admittance(CARRIER, cout, parameters["cpo"], y_load)
         admittance.append((run_t["i(vbank)"][carrier] + run_t["i(vcore)"][carrier]) / v_ld - y_coupling)
     c0, cu, g0, gu = model_fit.tank(list(CODES), CARRIER, admittance)
 
-    # the cubic keeps the DC sweep's ratio gm3 / gm1 on the AC gm1
+    # the polynomial keeps the DC sweeps' ratios to gm1 on the AC gm1
+    scale = parameters["gm1"] / gm1_dc
+    parameters.update({name: scale * value for name, value in drain_terms.items()})
     parameters.update({
-        "gm3": parameters["gm1"] * gm3_dc / gm1_dc,
+        "gm2": scale * gm2_dc,
+        "gm3": scale * gm3_dc,
         "c0": c0, "cu": cu, "g0": g0, "gu": gu,
-        "cout": cout, "cpo": cpo,
     })
     extra.update({"gm1_dc": gm1_dc, "gm2_dc": gm2_dc, "gm3_dc": gm3_dc, "v_gs_bias": v_bias})
-    return parameters, extra, gain, best
+    return parameters, extra, clamped, gain, best
 
 
 # model runs
@@ -320,7 +338,7 @@ def main():
     try:
         folder, header, netlist, vdd = environment("model")
         run(blocks_deck(header, netlist, vdd), folder, "model_blocks")
-        parameters, extra, gain, best = fit(folder)
+        parameters, extra, clamped, gain, best = fit(folder)
 
         run(model_ac_deck(parameters, vdd), folder, "model_ac")
         plot = raw.read(folder / "model_ac.raw").plot("AC")
@@ -329,6 +347,8 @@ def main():
             response = np.abs(plot[f"v(rfout{code})"] / plot[f"v(port{code})"])
             model_gain[code] = float(20 * np.log10(abs(rf.value_at(plot["frequency"], response, CARRIER))))
             resonance[code] = float(plot["frequency"][int(np.argmax(response))])
+
+        gain_err, worst_code = model_fit.worst_gain_error(gain, model_gain)
 
         run(model_two_tone_deck(parameters, best, vdd), folder, "model_tran")
         plot = raw.read(folder / "model_tran.raw").plot("Transient")
@@ -355,13 +375,17 @@ def main():
         print(f"{key} = {value:.6g}")
     for key, value in extra.items():
         print(f"{key} = {value:.6g}")
+    for key, (fitted, used) in clamped.items():
+        print(f"clamped: {key} fitted at {fitted:.4g}, {used:.4g} used")
+    print(f"clamped_parameters = {len(clamped)}")
     q_input = 1 / (2 * SOURCE_OHMS * 2 * np.pi * CARRIER * parameters["ct"])
     print(f"q_input = {q_input:.3f}")
     print(f"best_code = {best}")
     print(f"gain_transistors_db = {gain[best]:.3f}")
     print(f"gain_model_db = {model_gain[best]:.3f}")
-    print(f"gain_err_db = {abs(model_gain[best] - gain[best]):.3f}")
-    print(f"gain_err_max_db = {max(abs(model_gain[code] - gain[code]) for code in CODES):.3f}")
+    print(f"gain_err_best_db = {abs(model_gain[best] - gain[best]):.3f}")
+    print(f"gain_err_code = {worst_code}")
+    print(f"gain_err_db = {gain_err:.3f}")
     print(f"peak_code0_mhz = {resonance[CODES[0]] / 1e6:.1f}")
     print(f"peak_code15_mhz = {resonance[CODES[-1]] / 1e6:.1f}")
     print(f"slope_fundamental = {slope_fundamental:.3f}")

@@ -1,14 +1,16 @@
-"""Two tones on the transistor blocks at the best code, for comparison with the model's IIP3 (outside CI)."""
+"""Two tones on the transistor blocks and on the model at one code, for the model's IIP3 (outside CI)."""
 
+import argparse
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 from benches import model
 from meas import model_fit, raw
 
 POWERS_DBM = (-40.0, -35.0, -30.0)
 SETTLE = 0.2e-6
+SAVED = ("v(rfout)", "v(ld)", "v(rfin)", "v(xcore.g1)", "v(ls)", "i(vcore)", "i(vbank)")
 
 
 def two_tone_deck(header, netlist, vdd, code, power):
@@ -31,16 +33,18 @@ def two_tone_deck(header, netlist, vdd, code, power):
         f"Vhigh src low sin(0 {emf:.6g} {model.TONES[1]:g})",
         "Rsrc src port 50",
         "Xboard vdd 0 port rfin ls ld board",
-        "Xcore vdd 0 rfin ls ld rfout en fast vbn lna_core",
-        "Xbank vdd 0 ld b0 b1 b2 b3 tank_bank",
+        "Vcore ld ld_core 0",
+        "Vbank ld ld_bank 0",
+        "Xcore vdd 0 rfin ls ld_core rfout en fast vbn lna_core",
+        "Xbank vdd 0 ld_bank b0 b1 b2 b3 tank_bank",
         "Xmixer rfout 0 mixer_load",
         "",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "save v(rfout)",
+        f"save {' '.join(SAVED)}",
         f"tran {model.STEP:g} {SETTLE + model.RECORD:g} 0 {model.STEP:g}",
-        "write two_tone.raw v(rfout)",
+        f"write two_tone.raw {' '.join(SAVED)}",
         "quit",
         ".endc",
         ".end",
@@ -50,6 +54,9 @@ def two_tone_deck(header, netlist, vdd, code, power):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, choices=range(16), help="bank code, the best code if left out")
+    arguments = parser.parse_args()
     try:
         folder, header, netlist, vdd = model.environment("model_transistors")
     except model.BenchError as error:
@@ -57,37 +64,51 @@ def main():
         return 1
     start = time.monotonic()
 
-    def tone_run(power):
-        run_folder = folder / f"two_tone_{-power:g}dbm"
-        run_folder.mkdir(exist_ok=True)
-        model.run(two_tone_deck(header, netlist, vdd, best, power), run_folder, "two_tone")
-        return raw.read(run_folder / "two_tone.raw").plot("Transient")
-
+    # one ngspice run at a time
     try:
         model.run(model.blocks_deck(header, netlist, vdd), folder, "model_blocks")
-        _, _, gain, best = model.fit(folder)
-        with ThreadPoolExecutor(max_workers=len(POWERS_DBM)) as pool:
-            plots = list(pool.map(tone_run, POWERS_DBM))
+        parameters, _, _, gain, best = model.fit(folder)
+        code = best if arguments.code is None else arguments.code
+        plots = []
+        for power in POWERS_DBM:
+            run_folder = folder / f"two_tone_{-power:g}dbm"
+            run_folder.mkdir(exist_ok=True)
+            model.run(two_tone_deck(header, netlist, vdd, code, power), run_folder, "two_tone")
+            plots.append(raw.read(run_folder / "two_tone.raw").plot("Transient"))
         levels = [model.tone_levels(plot["time"], plot["v(rfout)"], SETTLE) for plot in plots]
         fundamental, im3 = [level[0] for level in levels], [level[1] for level in levels]
         iip3, slope_fundamental, slope_im3 = model_fit.intercept(POWERS_DBM, fundamental, im3)
+
+        model.run(model.model_two_tone_deck(parameters, code, vdd), folder, "model_tran")
+        plot = raw.read(folder / "model_tran.raw").plot("Transient")
+        names = [f"v(rfout{index})" for index in range(len(model.POWERS_DBM))]
+        (iip3_model, *model_slopes), _, _ = model.two_tone(plot, names, model.POWERS_DBM)
     except (model.BenchError, raw.RawFileError, KeyError, ValueError) as error:
         print(f"model_transistors: {error}", file=sys.stderr)
         return 1
 
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("power_dbm  fundamental_v  im3_v")
     for power, tone, product in zip(POWERS_DBM, fundamental, im3):
         print(f"{power:9.1f}  {tone:13.4e}  {product:9.3e}")
     print(f"best_code = {best}")
-    print(f"gain_transistors_db = {gain[best]:.3f}")
+    print(f"code = {code}")
+    print(f"gain_transistors_db = {gain[code]:.3f}")
     print(f"slope_fundamental = {slope_fundamental:.3f}")
     print(f"slope_im3 = {slope_im3:.3f}")
+    print(f"model_slope_fundamental = {model_slopes[0]:.3f}")
+    print(f"model_slope_im3 = {model_slopes[1]:.3f}")
     print(f"wall_minutes = {(time.monotonic() - start) / 60:.1f}")
-    if abs(slope_fundamental - 1) > model.FUNDAMENTAL_SLOPE_TOLERANCE or abs(slope_im3 - 3) > model.IM3_SLOPE_TOLERANCE:
-        print(f"model_transistors: slopes {slope_fundamental:.3f} and {slope_im3:.3f} lie outside 1 +- "
-              f"{model.FUNDAMENTAL_SLOPE_TOLERANCE} and 3 +- {model.IM3_SLOPE_TOLERANCE}", file=sys.stderr)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+    slopes = [(slope_fundamental, slope_im3), tuple(model_slopes)]
+    if any(abs(one - 1) > model.FUNDAMENTAL_SLOPE_TOLERANCE or abs(three - 3) > model.IM3_SLOPE_TOLERANCE
+           for one, three in slopes):
+        print(f"model_transistors: slopes {slopes} lie outside 1 +- {model.FUNDAMENTAL_SLOPE_TOLERANCE}"
+              f" and 3 +- {model.IM3_SLOPE_TOLERANCE}", file=sys.stderr)
         return 1
     print(f"iip3_transistors_dbm = {iip3:.2f}")
+    print(f"iip3_model_dbm = {iip3_model:.2f}")
+    print(f"iip3_model_over_transistors_db = {iip3_model - iip3:.2f}")
     return 0
 
 

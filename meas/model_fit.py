@@ -10,6 +10,8 @@ def cubic(v, i, span=0.1, degree=5):
     derivative over 6. The higher terms soak up the curvature that a cubic alone would push into gm3.
     """
     v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    if v.shape != i.shape or not np.all(np.isfinite(v)) or not np.all(np.isfinite(i)):
+        raise ValueError(f"the sweep has {v.shape} and {i.shape} points, or values that are not numbers")
     near = np.abs(v) <= span
     if np.count_nonzero(near) < degree + 3:
         raise ValueError(f"{np.count_nonzero(near)} points within {span} V of the bias, too few for degree {degree}")
@@ -17,6 +19,33 @@ def cubic(v, i, span=0.1, degree=5):
         raise ValueError(f"the sweep covers {v[near].min():.3f} to {v[near].max():.3f} V, not +-{span} V")
     coefficients = np.polynomial.polynomial.polyfit(v[near], i[near], degree)
     return float(coefficients[1]), float(coefficients[2]), float(coefficients[3])
+
+
+def drain_surface(v, x, i, span_v=0.1, span_x=0.25):
+    """Cross terms of the drain current in v_gs (v) and the drain node (x), both measured from the bias.
+
+    i = sum of c[m, n] v^m x^n for m up to 5 and n up to 3, fitted within span_v and span_x.
+    Returns the terms that a cubic in v leaves out, named by their powers: gvx (v x), gvvx (v^2 x),
+    gvxx (v x^2), gxx (x^2) and gxxx (x^3).
+    """
+    v, x, i = (np.asarray(value, dtype=float).ravel() for value in (v, x, i))
+    if not (len(v) == len(x) == len(i)):
+        raise ValueError(f"the sweep has {len(v)}, {len(x)} and {len(i)} points in v, x and i")
+    if not all(np.all(np.isfinite(values)) for values in (v, x, i)):
+        raise ValueError("the sweep holds values that are not numbers")
+    near = (np.abs(v) <= span_v) & (np.abs(x) <= span_x)
+    terms = [(m, n) for m in range(6) for n in range(4)]
+    if np.count_nonzero(near) < 2 * len(terms):
+        raise ValueError(f"{np.count_nonzero(near)} points within the window, too few for {len(terms)} terms")
+    for name, values, span in (("v", v, span_v), ("x", x, span_x)):
+        if values[near].min() > -0.9 * span or values[near].max() < 0.9 * span:
+            raise ValueError(f"the sweep covers {name} from {values[near].min():.3f} to {values[near].max():.3f} V,"
+                             f" not +-{span} V")
+    matrix = np.column_stack([v[near] ** m * x[near] ** n for m, n in terms])
+    coefficients, *_ = np.linalg.lstsq(matrix, i[near], rcond=None)
+    found = dict(zip(terms, coefficients))
+    return {"gvx": float(found[1, 1]), "gvvx": float(found[2, 1]), "gvxx": float(found[1, 2]),
+            "gxx": float(found[0, 2]), "gxxx": float(found[0, 3])}
 
 
 def real_fit(columns, target):
@@ -56,6 +85,41 @@ def input_network(freq, i_in, v_rfin, v_gate, v_source, i_source, i_drain, tau):
     alpha = abs(i_drain / (gm1 * lag * v_gs))
     return {"cin": float(cin), "ct": float(ct), "cgp": float(shunt.imag / w), "gg": float(shunt.real),
             "gm1": float(gm1), "tau": float(tau), "alpha": float(alpha)}
+
+
+def passive(parameters, floors):
+    """Hold each parameter named in floors at its floor or above, in place.
+
+    Returns the clamped ones as name: (fitted, used). A value that is not a number raises ValueError.
+    """
+    clamped = {}
+    for name, floor in floors.items():
+        value = float(parameters[name])
+        if not np.isfinite(value):
+            raise ValueError(f"the fit gives {name} = {value}")
+        if value < floor:
+            clamped[name] = (value, float(floor))
+            parameters[name] = float(floor)
+    return clamped
+
+
+def worst_gain_error(transistors, model):
+    """Largest |model - transistors| in dB over the codes of the transistors' gains, and its code.
+
+    Every code of the transistors must have a finite model gain, so a code missed by the model fails.
+    """
+    if not transistors:
+        raise ValueError("no transistor gains to compare")
+    worst, worst_code = -1.0, None
+    for code in sorted(transistors):
+        if code not in model:
+            raise ValueError(f"the model has no gain at code {code}")
+        error = abs(float(model[code]) - float(transistors[code]))
+        if not np.isfinite(error):
+            raise ValueError(f"the gain error at code {code} is {error}")
+        if error > worst:
+            worst, worst_code = error, code
+    return worst, worst_code
 
 
 def output_coupling(freq, ratio, y_load):

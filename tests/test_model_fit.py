@@ -15,13 +15,95 @@ def sweep(span=0.12, step=0.002):
 
 
 @pytest.mark.parametrize("gm3", [-0.107, -0.05, 0.2])
-def test_cubic_recovers_gm3(gm3):
+@pytest.mark.parametrize("gm2", [0.0195, -0.0104])
+def test_cubic_recovers_gm2_and_gm3(gm2, gm3):
     v = sweep()
-    current = 3e-3 + 0.0206 * v + 0.0195 * v ** 2 + gm3 * v ** 3 + 0.4 * v ** 4 - 2.0 * v ** 5
-    gm1, gm2, found = model_fit.cubic(v, current)
+    current = 3e-3 + 0.0206 * v + gm2 * v ** 2 + gm3 * v ** 3 + 0.4 * v ** 4 - 2.0 * v ** 5
+    gm1, found_gm2, found_gm3 = model_fit.cubic(v, current)
     assert gm1 == pytest.approx(0.0206, rel=1e-3)
-    assert gm2 == pytest.approx(0.0195, rel=1e-3)
-    assert found == pytest.approx(gm3, rel=0.02)
+    assert found_gm2 == pytest.approx(gm2, rel=1e-3)
+    assert found_gm3 == pytest.approx(gm3, rel=0.02)
+
+
+def test_cubic_refuses_a_garbled_sweep():
+    v = sweep()
+    current = 0.02 * v
+    current[40] = np.nan
+    with pytest.raises(ValueError, match="not numbers"):
+        model_fit.cubic(v, current)
+    with pytest.raises(ValueError):
+        model_fit.cubic(v, current[:-3])
+
+
+def drain_grid():
+    v, x = np.meshgrid(sweep(0.12, 0.004), np.arange(-0.3, 0.3001, 0.025))
+    return v.ravel(), x.ravel()
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_drain_surface_recovers_the_cross_terms(sign):
+    terms = {"gvx": 0.77e-3, "gvvx": 3.4e-3, "gvxx": -0.095e-3, "gxx": -12e-6, "gxxx": 8e-6}
+    terms = {name: sign * value for name, value in terms.items()}
+    v, x = drain_grid()
+    current = (3.1e-3 + 0.0206 * v + 0.0195 * v ** 2 - 0.107 * v ** 3 + 0.4 * v ** 4 + 98e-6 * x
+               + terms["gvx"] * v * x + terms["gvvx"] * v ** 2 * x + terms["gvxx"] * v * x ** 2
+               + terms["gxx"] * x ** 2 + terms["gxxx"] * x ** 3 - 0.02 * v ** 3 * x)
+    found = model_fit.drain_surface(v, x, current)
+    assert set(found) == set(terms)
+    for name, value in terms.items():
+        assert found[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_drain_surface_refuses_a_garbled_sweep():
+    v, x = drain_grid()
+    current = 0.02 * v + 1e-4 * x
+    with pytest.raises(ValueError, match="points in v, x and i"):
+        model_fit.drain_surface(v, x[1:], current)
+    garbled = current.copy()
+    garbled[7] = np.inf
+    with pytest.raises(ValueError, match="not numbers"):
+        model_fit.drain_surface(v, x, garbled)
+    narrow = np.abs(x) <= 0.1
+    with pytest.raises(ValueError, match="not \\+-0.25"):
+        model_fit.drain_surface(v[narrow], x[narrow], current[narrow])
+
+
+def test_passive_reports_what_it_clamps():
+    parameters = {"gg": -14.5e-6, "cgp": 0.19e-12, "cpo": -2e-16, "ct": 1.28e-12}
+    clamped = model_fit.passive(parameters, {"gg": 1e-6, "cgp": 0.0, "cpo": 0.0})
+    assert clamped == {"gg": (-14.5e-6, 1e-6), "cpo": (-2e-16, 0.0)}
+    assert parameters == {"gg": 1e-6, "cgp": 0.19e-12, "cpo": 0.0, "ct": 1.28e-12}
+    assert model_fit.passive(parameters, {"gg": 1e-6}) == {}
+
+
+def test_passive_refuses_a_value_that_is_not_a_number():
+    with pytest.raises(ValueError, match="gg"):
+        model_fit.passive({"gg": float("nan")}, {"gg": 1e-6})
+
+
+def test_worst_gain_error_over_the_codes():
+    transistors = {code: 21.0 + 0.1 * code for code in range(16)}
+    model = dict(transistors)
+    model[3] += 0.05
+    model[12] -= 0.21
+    forward = model_fit.worst_gain_error(transistors, model)
+    backward = model_fit.worst_gain_error(dict(reversed(list(transistors.items()))),
+                                          dict(reversed(list(model.items()))))
+    assert forward == backward
+    assert forward[0] == pytest.approx(0.21)
+    assert forward[1] == 12
+
+
+def test_worst_gain_error_refuses_a_missing_code():
+    transistors = {code: 22.0 for code in range(16)}
+    model = {code: 22.0 for code in range(15)}
+    with pytest.raises(ValueError, match="code 15"):
+        model_fit.worst_gain_error(transistors, model)
+    model[15] = float("nan")
+    with pytest.raises(ValueError, match="code 15"):
+        model_fit.worst_gain_error(transistors, model)
+    with pytest.raises(ValueError):
+        model_fit.worst_gain_error({}, {})
 
 
 def test_cubic_is_the_third_derivative_over_six():
