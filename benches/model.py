@@ -75,12 +75,12 @@ def run(deck, folder, name):
 # transistor runs
 
 def blocks_deck(header, netlist, vdd):
-    """Core and bank on the board: AC of every code, and a DC sweep of M1's gate.
+    """Core and bank on the board: AC of every code, and DC sweeps of M1's gate and of ld.
 
     Amplifier a is the rf bench's, with zero-volt sources on rfin, ls, ld and rfout for the currents.
-    Amplifier b has its drain at vdd and its gate forced for the sweep, by a source on the flattened
-    node of the instance. The sweep gives M1's whole curve in one short run, where a single-tone
-    transient would need hundreds of RF periods at each level.
+    Amplifier b has its ld forced by Vld_b and its gate by a source on the flattened node of the
+    instance. The sweeps give M1's whole curve in one short run, where a single-tone transient would
+    need hundreds of RF periods at each level.
     """
     lines = [
         "model blocks: lna_core and tank_bank on the board",
