@@ -241,3 +241,25 @@ avoids it, and the run or test that shows it.
      - Bit 0 and the spare unit form one pair, symmetric about the array's centre. Bits 1 to 3
        are each symmetric on their own, and a ring of 20 dummy units surrounds the array.
      - LVS of tank_bank in ``core.toml``, and the ``bank_step`` row on the extracted bank.
+   * - R27
+     - The model's input network is solved at the best code, and the gain error was compared at
+       that same code, so it read 0.004 to 0.045 dB by construction. At ss_hot the gate's shunt
+       conductance fitted at -14.5 uS and was clamped to 1 uS without a word.
+     - the model row cannot fail
+     - ``gain_err_db`` is the worst of all 16 codes (0.18 to 0.24 dB), with the best-code figure
+       beside it as ``gain_err_best_db``. The negative shunt comes from the source side of the
+       one-code solution, not from the gate, and every clamped parameter is printed with its
+       fitted value.
+     - The ``model`` bench at every corner, and ``tests/test_model_fit.py`` (worst code fed in
+       both orders, a missing code, a clamp reported).
+   * - R28
+     - The model read IIP3 about 1 dB above the transistors at tt, and dropped the gm2 that the
+       fit extracts.
+     - the iip3 row rests on an untested model
+     - gm2 is in the model. Two-tone runs on the transistors at code 0 and code 15 put the cause
+       at M1's drain, which sits near the edge of saturation and sees the swing at ``ld``
+       through the cascode. Five drain terms fitted from a joint sweep of the gate and ``ld``
+       carry it.
+     - ``make iip3-transistors``: -2.24 dBm on the transistors against -2.21 dBm from the model
+       at tt, and -4.92 against -5.16 dBm at ss_hot. ``tests/test_model_fit.py`` has gm2 and the
+       drain terms of known polynomials in both signs.

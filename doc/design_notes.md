@@ -297,21 +297,33 @@ which keeps one spare code at the top end.
 ## Model
 
 `model/rfid_lna.va` holds lna_core and tank_bank as their equations: Cin into the gate, Ct from
-gate to source and a small shunt from the gate to ground, M1 as i = gm1 v + gm3 v^3 behind a
-first-order transit lag, a share alpha of that current drawn from `ld` through the cascode, the
-tank as (c0 + n cu) in parallel with (g0 + n gu), and Cout with a small parasitic on `rfout`.
-The `model` bench fits it at each corner from one ngspice run of the extracted blocks: AC at all
-16 codes driven from the port and from a current at `ld`, with zero-volt sources on every pin, and
-a DC sweep of M1's gate through the flattened node of a second copy. The input network and gm1
-come from the pin currents at the best code, the tank from a least-squares fit over all codes,
-and gm3 keeps the DC sweep's gm3/gm1 ratio.
+gate to source and a small shunt from the gate to ground, M1 as i = gm1 v + gm2 v^2 + gm3 v^3
+behind a first-order transit lag, a share alpha of that current drawn from `ld` through the
+cascode, the tank as (c0 + n cu) in parallel with (g0 + n gu), and Cout with a small parasitic on
+`rfout`. Five drain terms in v and in the swing x at `ld` (x, v^2, v x^2, x^2 and x^3) carry what
+the swing at `ld` does to M1 through the cascode. x is taken about `ld`'s own DC level through a
+10 us lag and limited to 0.25 V with a tanh.
 
-Because the input network is taken at the best code, the 920 MHz gain there agrees almost
-exactly (0.004 dB at tt). The agreement at the other codes shows what the code-independent fit
-costs, and the bench prints it as `gain_err_max_db` (0.18 to 0.24 dB over the corners). The
-feedback from `ld` through M1's Cgd makes the gate's apparent shunt move with the code. A fit
-across codes with a feedback capacitor of about 5 fF was consistent, but it needed a negative
-gate conductance, so we kept the simpler model.
+The `model` bench fits it at each corner from one ngspice run of the extracted blocks: AC at all
+16 codes driven from the port and from a current at `ld`, with zero-volt sources on every pin, a
+DC sweep of M1's gate through the flattened node of a second copy, and a DC sweep of the gate and
+`ld` together for the drain terms. The input network and gm1 come from the pin currents at the
+best code, the tank from a least-squares fit over all codes, gm2 and gm3 from the gate sweep, and
+the drain terms from a two-dimensional fit of the drain current.
+
+`gain_err_db` is the worst difference of the 920 MHz gain over all 16 codes (0.18 to 0.24 dB over
+the corners), and `gain_err_best_db` beside it is the difference at the best code, where the input
+network was taken and the gains agree almost exactly (0.002 to 0.045 dB). A fit that held at every
+code would need the core's full admittance at each code, and was not tried.
+
+At ss_hot the gate's fitted shunt conductance comes out at -14.5 uS. It is no physical element.
+With `ls` and `ld` both held at AC ground the gate shows +52.5 uS at ss_hot (+56.7 uS at tt, about
+Rb's 20 kohm), and with only `ld` held it reads -206 uS, so the negative value comes from the
+source side of the one-code solution, where the source node's own shunt and the drain's modulation
+land in Ct and gm1's lag. The swing at `ld` then moves it with the code (+121 to -100 uS over the
+codes at tt, negative at every code at ss_hot). The model still holds the shunt passive at 1 uS,
+because a negative conductance stops its transient, and the bench prints every parameter that it
+clamps (`clamped: gg fitted at -1.449e-05, 1e-06 used` and `clamped_parameters = 1` at ss_hot).
 
 Failures met while fitting:
 
@@ -319,20 +331,36 @@ Failures met while fitting:
 |---|---|---|
 | Ct of 1.74 pF, a gate shunt of -0.9 mS and a 1.4 dB gain error | Ct and the gate's shunt cannot be told apart over a narrow band from the input current alone, because the source follows the gate | Ct and gm1 from the source pin's current, the shunt from the rfin current |
 | Ct fitted at 0.83 pF | M1's drain current lags v_gs by about 7 degrees at 920 MHz, and a real gm pushed that lag into Ct | a transit lag tau of about 22 ps in the model |
-| the model's transient stopped with "timestep too small" | a negative fitted gate capacitance | the shunt is held passive (gg at least 1 uS, Cgp at least 0), and the raw fit is printed as `gg_fit` and `cgp_fit`. Only ss_hot needs it (-14.5 uS) |
+| the model's transient stopped with "timestep too small" | a negative fitted gate capacitance | the shunt is held passive (gg at least 1 uS, Cgp at least 0), and each clamp is printed with its fitted value |
 | a fundamental slope of 0.949 under the planted fault | tones at -40 to -30 dBm compressed the slipped circuit | tones at -50, -45 and -40 dBm, where the per-power IIP3 agrees within 0.01 dB down to -60 dBm |
 | the bench crashed under the planted fault | a cubic with positive gm3 has no compression point | `p1db_dbm` is printed only when gm3 is negative |
+| the model read IIP3 about 1 dB above the transistors | M1's drain sits at 383 mV, near the edge of saturation, so the swing at `ld` reaches it through the cascode. The gate and `ld` swept together give 0.77 mS for v x and 3.4 mS/V for v^2 x at tt, and the v^2 x term adds to IM3 where `ld` is inverted against the gate, which is near the best code | the drain terms, fitted from the joint sweep |
+| the compression sweep stopped with "timestep too small" once the drain terms were in | the drain polynomial runs away when a +10 dBm tone swings `ld` by volts | x limited to 0.25 V with a tanh, which leaves IM3 at the test powers unchanged. P1dB now depends in part on that limit, because near compression `ld` swings past the fitted window |
 
-The transistors' own two-tone run (`make iip3-transistors`, tt, code 7, tones at -40, -35 and
--30 dBm, 2 us records) gives -2.24 dBm with slopes 0.996 and 3.047, against -1.19 dBm from the
-model at the same corner and code. The fundamentals agree to four digits, and the transistors'
-IM3 is 1.8 dB higher. The likely cause is what a pure cubic leaves out (M1's gm2 working through
-the source feedback, and the cascode's own curvature), which was not tested further. The run took
-3 min 31 s of wall time and 9 min 46 s of CPU time.
+The cause of the IIP3 gap was found with two-tone runs on the transistors at tt with every bank
+switch off (code 0) and every switch on (code 15). The bank's own nonlinear current at the IM3
+frequencies is at most 4 nA there, against 0.8 uA from the core, and gm2 alone moves the model's
+IIP3 by only 0.05 dB. The old model gave -1.24 dBm at both codes, while the transistors read
+-1.99 and -1.44 dBm, which pointed at the drain. `make iip3-transistors` runs the transistors'
+two tones (tones at -40, -35 and -30 dBm, 2 us records) at the best code at tt and ss_hot, and
+the model at the same corner and code:
+
+| run | transistors | slopes | model | model less transistors |
+|---|---|---|---|---|
+| tt, code 7 (best) | -2.24 dBm | 0.996 and 3.047 | -2.21 dBm | +0.03 dB |
+| ss_hot, code 2 (best) | -4.92 dBm | 0.993 and 3.057 | -5.16 dBm | -0.24 dB |
+| tt, code 0 (every switch off) | -1.99 dBm | 0.996 and 3.048 | -1.77 dBm | +0.23 dB |
+| tt, code 15 (every switch on) | -1.44 dBm | 0.997 and 3.040 | -1.75 dBm | -0.31 dB |
+
+Each transistor run takes 9.2 to 9.8 CPU-minutes. Both corners of `make -j2 iip3-transistors`
+took 1177 s of user time and 593 s of wall time. The code rows come from `signoff sim
+benches/model_transistors.toml iip3_code0 --corner tt` and `iip3_code15`.
 
 For the planted fault aimed at the model we tried several slips in the bias before settling on
 M2 drawn with 2 fingers for 20, which pushes M1 into triode (its drain at 47 mV instead of
-382 mV at tt) and takes iip3_dbm to -13.4 to -20.4 dBm at the five corners:
+382 mV at tt) and took iip3_dbm to -13.4 to -20.4 dBm at the five corners with the cubic model.
+With the drain terms it reads -14.72 dBm at tt and -20.48 dBm at ff_cold (the model bench on a
+patched copy). The slips tried first, with the cubic model:
 
 | slip | iip3_dbm |
 |---|---|
