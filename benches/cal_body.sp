@@ -51,7 +51,7 @@ cpin4 done 0 20f
 
 .save v(vdd) i(vsup) v(port) v(rfout) v(ld) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3)
 + v(xdut.y0) v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.vdet) v(xdut.vhold_a) v(xdut.vhold_b) v(xdut.cmp)
-+ v(xdut.strobe) v(xdut.trk_a) v(xdut.trk_b)
++ v(xdut.strobe) v(xdut.trk_a) v(xdut.trk_b) v(xdut.vamp)
 
 .control
 set num_threads=1

@@ -91,6 +91,15 @@ def offset_margin(levels, centres, best):
     return levels[best] - worst_level, worst_code
 
 
+def highest_held(levels):
+    """The highest of the 16 held levels and its code."""
+    if len(levels) != CODES:
+        raise ValueError(f"{len(levels)} held levels, expected {CODES}")
+    if not all(np.isfinite(levels)):
+        raise ValueError("a held level is not a number")
+    return pick.worst(dict(enumerate(levels)), "max")
+
+
 def mean_after(time, wave, start):
     keep = time >= start
     span = time[keep][-1] - time[keep][0]
@@ -142,6 +151,9 @@ def main(folder):
     print("code  centre_mhz  error_pct  held_v")
     for step in range(CODES):
         print(f"{step:4d}  {centres[step] / 1e6:10.2f}  {(centres[step] / CARRIER - 1) * 100:9.2f}  {levels[step]:.4f}")
+    highest_code, highest = highest_held(levels)
+    print(f"held_max_code = {highest_code}")
+    print(f"held_max_v = {highest:.4f}")
     print(f"margin_code = {worst_code}")
     print(f"offset_margin_mv = {margin * 1e3:.3f}")
 

@@ -31,7 +31,7 @@ Xboard vdd 0 port rfin ls ld board
 Xcore vdd 0 rfin ls ld rfout en fast vbn lna_core
 Xbank vdd 0 ld b0 b1 b2 b3 tank_bank
 Xmixer rfout 0 mixer_load
-Xdet vdd 0 ld 0 0 vbn vdet peak_det
+Xdet vdd 0 ld 0 0 vbn vdet vref peak_det
 Iinj 0 ld dc 0 ac 0
 
 * the same amplifier as a two-port with 50 ohm on both sides
@@ -42,7 +42,7 @@ R2 src2 rfout2 50
 Xboard2 vdd 0 port1 rfin2 ls2 ld2 board
 Xcore2 vdd 0 rfin2 ls2 ld2 rfout2 en fast vbn2 lna_core
 Xbank2 vdd 0 ld2 b0 b1 b2 b3 tank_bank
-Xdet2 vdd 0 ld2 0 0 vbn2 vdet2 peak_det
+Xdet2 vdd 0 ld2 0 0 vbn2 vdet2 vref2 peak_det
 
 .control
 set num_threads=1

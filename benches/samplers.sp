@@ -47,7 +47,7 @@ xdtrb vdd 0 trkb_n trk_b driver
 xdclk vdd 0 clk_n clk driver
 
 * device under test
-xdet vdd_det 0 ld det_en det_rst vbn vdet peak_det
+xdet vdd_det 0 ld det_en det_rst vbn vdet vref peak_det
 xtha vdd_smp 0 vdet trk_a vhold_a track_hold
 xthb vdd_smp 0 vdet trk_b vhold_b track_hold
 xcmp vdd_smp 0 vhold_a vhold_b clk outp strongarm

@@ -21,7 +21,7 @@ Xboard vdd 0 port rfin ls ld board
 Xcore vdd 0 rfin ls ld rfout en fast vbn lna_core
 Xbank vdd 0 ld b0 b1 b2 b3 tank_bank
 Xmixer rfout 0 mixer_load
-Xdet vdd 0 ld 0 0 vbn vdet peak_det
+Xdet vdd 0 ld 0 0 vbn vdet vref peak_det
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * peak_det
-.subckt peak_det vdd vss ld det_en det_rst vbn vdet
+.subckt peak_det vdd vss ld det_en det_rst vbn vdet vref
 
 * enable inverter
 xinvp den_b det_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic pull-up
@@ -26,15 +26,15 @@ xch vdet vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, ripple filter when n
 cwd vdet vss 5f $ wire-load estimate
 
 * reset to the no-signal level
-* During det_rst the follower's drain is opened and vdet is joined to vres, the source of a second
+* During det_rst the follower's drain is opened and vdet is joined to vref, the source of a second
 * follower that sees no tone and carries the bleed of both nodes. The bias node is never touched,
 * so a reset leaves no mark on the gate bias of the next code.
 xfsw fdrain det_rst vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ keeps the follower saturated at the peaks
-xres vdd vbias vres vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 2x follower for two bleeds
+xres vdd vbias vref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ 2x follower for two bleeds
 xbleed2 nbl2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal to the vdet bleed
-xblen2 vres det_en nbl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bleed enable
-xrst vdet det_rst vres vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 3 kohm at ss_cold
-cwr vres vss 2f $ wire-load estimate
+xblen2 vref det_en nbl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bleed enable
+xrst vdet det_rst vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 3 kohm at ss_cold
+cwr vref vss 2f $ wire-load estimate
 xdis vdet den_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ defined vdet when off
 
 .ends peak_det

@@ -3,6 +3,7 @@
 .include tank_bank.sp
 .include code_mux.sp
 .include peak_det.sp
+.include level_amp.sp
 .include track_hold.sp
 .include strongarm.sp
 .include cal_logic.sp
@@ -16,9 +17,10 @@ xbank vdd vss ld y0 y1 y2 y3 tank_bank
 xmux vdd vss cal_bypass code0 code1 code2 code3 code_in0 code_in1 code_in2 code_in3 y0 y1 y2 y3 code_mux
 
 * level detection
-xdet vdd vss ld det_en det_rst vbn vdet peak_det
-xhold_a vdd vss vdet trk_a vhold_a track_hold
-xhold_b vdd vss vdet trk_b vhold_b track_hold
+xdet vdd vss ld det_en det_rst vbn vdet vref peak_det
+xamp vdd vss vdet vref det_en vamp level_amp
+xhold_a vdd vss vamp trk_a vhold_a track_hold
+xhold_b vdd vss vamp trk_b vhold_b track_hold
 xcmp vdd vss vhold_a vhold_b strobe cmp strongarm
 
 * search, with its input buffers and output drivers

@@ -132,3 +132,25 @@ def test_offset_margin_needs_every_centre():
 def test_offset_margin_needs_a_far_code():
     with pytest.raises(ValueError):
         cal_post.offset_margin([0.4] * 16, [920e6 * (1 + 0.001 * code) for code in range(16)], 7)
+
+
+# highest held level, the comparator's common mode
+def test_highest_held_known_answer():
+    levels = [0.20 + 0.01 * code for code in range(16)]
+    levels[9] = 0.43
+    assert cal_post.highest_held(levels) == (9, pytest.approx(0.43))
+
+
+@pytest.mark.parametrize("order", [(0.41, 0.39), (0.39, 0.41)])
+def test_highest_held_both_orders(order):
+    levels = [0.2] * 16
+    levels[4], levels[12] = order
+    code, level = cal_post.highest_held(levels)
+    assert level == pytest.approx(0.41)
+    assert code == (4 if order[0] > order[1] else 12)
+
+
+@pytest.mark.parametrize("levels", [[0.3] * 15, [0.3] * 15 + [float("nan")]])
+def test_highest_held_garbled(levels):
+    with pytest.raises(ValueError):
+        cal_post.highest_held(levels)
