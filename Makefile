@@ -57,9 +57,10 @@ cal: $(STAMP) logic layout model
 rf: $(STAMP) layout model
 	signoff sim $(CONFIG) rf --corner tt
 
-# CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep
+# CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep,
+# SHIFT a step in volts added to the held levels
 samplers: $(STAMP)
-	$(PYTHON) -m benches.samplers_run --corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)) $(if $(SEEDS),--seeds $(SEEDS))
+	$(PYTHON) -m benches.samplers_run --corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)) $(if $(SEEDS),--seeds $(SEEDS)) $(if $(SHIFT),--shift $(SHIFT))
 
 # each block's shortest bench at the crossings, outside CI, into build/crossings/summary.md
 crossings: $(STAMP) logic layout model

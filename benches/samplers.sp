@@ -1,8 +1,9 @@
-samplers bench: peak detector, two track-and-holds and the comparator
+samplers bench: peak detector, two track-and-holds, the preamplifier and the comparator
 * Make writes corner.spice into the run folder (kit section, temp, vdd and seed).
 .include corner.spice
 .include ../circuits/peak_det.sp
 .include ../circuits/track_hold.sp
+.include ../circuits/preamp.sp
 .include ../circuits/strongarm.sp
 
 .param a0=0.15
@@ -36,9 +37,10 @@ vamp amp 0 pwl(0 0 280n 0 280.5n {a0} 360n {a0} 360.5n {a0 + delta})
 * controls, inverted at the source because each driver inverts
 ven en_n 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 vrst rst_n 0 pulse({vdd} 0 200n 100p 100p 9.9n 80n)
-vtra trka_n 0 pwl(0 {vdd} 210n {vdd} 210.1n 0 250n 0 250.1n {vdd} 290n {vdd} 290.1n 0 330n 0 330.1n {vdd})
+* Each side closes 5 ns ahead of its strobe, as the search closes the free side in mid-clock.
+vtra trka_n 0 pwl(0 {vdd} 210n {vdd} 210.1n 0 250n 0 250.1n {vdd} 290n {vdd} 290.1n 0 335n 0 335.1n {vdd})
 vtrb trkb_n trkb_1 pwl(0 {vdd} 210n {vdd} 210.1n 0 250n 0 250.1n {vdd})
-vtrb2 trkb_1 0 pulse(0 {-vdd} 370n 100p 100p 39.9n 80n)
+vtrb2 trkb_1 0 pulse(0 {-vdd} 370n 100p 100p 44.9n 80n)
 vclk clk_n 0 pulse({vdd} 0 260n 100p 100p 9.9n 80n)
 xden vdd 0 en_n det_en driver
 xdrst vdd 0 rst_n det_rst driver
@@ -47,10 +49,14 @@ xdtrb vdd 0 trkb_n trk_b driver
 xdclk vdd 0 clk_n clk driver
 
 * device under test
+* The holds take vdet moved by level_shift, a bench source that sets their common mode for the
+* preamplifier's range (corner.spice gives it, 0 unless make sets SHIFT).
 xdet vdd_det 0 ld det_en det_rst vbn vdet peak_det
-xtha vdd_smp 0 vdet trk_a vhold_a track_hold
-xthb vdd_smp 0 vdet trk_b vhold_b track_hold
-xcmp vdd_smp 0 vhold_a vhold_b clk outp strongarm
+vlevel vdet_h vdet {level_shift}
+xtha vdd_smp 0 vdet_h trk_a vhold_a track_hold
+xthb vdd_smp 0 vdet_h trk_b vhold_b track_hold
+xpre vdd_smp 0 vhold_a vhold_b det_en pre_p pre_n preamp
+xcmp vdd_smp 0 pre_p pre_n clk outp strongarm
 
 * logic input on outp
 xlp outp_b outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -58,7 +64,7 @@ xln outp_b outp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 .control
 set num_threads=1
-save v(vdet) v(vhold_a) v(vhold_b) v(outp) v(det_rst) v(clk) v(xcmp.op) v(xcmp.om) i(vmdet) i(vmsmp) v(ld)
+save v(vdet) v(vhold_a) v(vhold_b) v(pre_p) v(pre_n) v(outp) v(det_rst) v(clk) v(xcmp.op) v(xcmp.om) i(vmdet) i(vmsmp) v(ld)
 
 * threshold by bisection on the tone step of side b
 * The tone steps of +-20 mV give a dv of about -10 to +12 mV, enough for the mismatch seeds.
@@ -81,8 +87,8 @@ while step < 11
   alterparam delta = $&d
   reset
   tran 10p 440n
-  meas tran va find v(vhold_a) at=329.9n
-  meas tran vb find v(vhold_b) at=409.9n
+  meas tran va find v(vhold_a) at=334.9n
+  meas tran vb find v(vhold_b) at=414.9n
   meas tran decision find v(outp) at=438n
   let dv = vb - va
   if step = 0
@@ -116,8 +122,8 @@ end
 meas tran vdet_nosig_v find v(vdet) at=279n
 meas tran ld_hi max v(ld) from=340n to=355n
 meas tran ld_lo min v(ld) from=340n to=355n
-meas tran vdet_tone_v find v(vhold_a) at=329.9n
-meas tran hold_a_after find v(vhold_a) at=335n
+meas tran vdet_tone_v find v(vhold_a) at=334.9n
+meas tran hold_a_after find v(vhold_a) at=339.5n
 meas tran vdet_top find v(vdet) at=359.9n
 meas tran vdet_reset find v(vdet) at=369.9n
 meas tran t_rst_rise when v(det_rst)=0.9 rise=1 from=355n
@@ -126,6 +132,14 @@ meas tran ismp_off avg i(vmsmp) from=20n to=45n
 meas tran idet_on avg i(vmdet) from=280n to=440n
 meas tran ismp_on avg i(vmsmp) from=280n to=440n
 meas tran t_clk when v(clk)=0.9 rise=1 from=415n
+meas tran hold_a_before find v(vhold_a) at=419.9n
+meas tran hold_a_top max v(vhold_a) from=419.9n to=430n
+meas tran hold_a_bottom min v(vhold_a) from=419.9n to=430n
+meas tran pre_p_before find v(pre_p) at=419.9n
+meas tran pre_p_top max v(pre_p) from=419.9n to=430n
+meas tran pre_p_bottom min v(pre_p) from=419.9n to=430n
+let pre_cm_v = (v(pre_p) + v(pre_n)) / 2
+meas tran pre_cm_before find pre_cm_v at=419.9n
 let latch_sum = v(xcmp.op) + v(xcmp.om)
 meas tran t_decided when latch_sum=0.9 rise=1 from=415n
 let tone_ld_mv = 1000 * (ld_hi - ld_lo) / 2
@@ -141,8 +155,18 @@ let idet_off_na = 1e9 * idet_off
 let ismp_on_ua = 1e6 * ismp_on
 let ismp_off_na = 1e9 * ismp_off
 let decide_ns = 1e9 * (t_decided - t_clk)
+* kick of the strobe, the larger excursion either way from the level just before it
+let kick_up = abs(hold_a_top - hold_a_before)
+let kick_down = abs(hold_a_bottom - hold_a_before)
+let kick_hold_mv = 500 * (kick_up + kick_down + abs(kick_up - kick_down))
+let kick_up = abs(pre_p_top - pre_p_before)
+let kick_down = abs(pre_p_bottom - pre_p_before)
+let kick_pre_mv = 500 * (kick_up + kick_down + abs(kick_up - kick_down))
+let pre_cm_mv = 1000 * pre_cm_before
+let hold_cm_mv = 1000 * hold_a_before
 print tone_ld_mv vdet_nosig_mv vdet_150_mv pedestal_mv reset_ns reset_err_mv
 print idet_on_ua idet_off_na ismp_on_ua ismp_off_na decide_ns
+print kick_hold_mv kick_pre_mv pre_cm_mv hold_cm_mv
 
 * droop of side a over 1.4 us, with side b sampling and the comparator strobed every code
 * Set reltol after reset, because reset drops any option given in this block. The held node
@@ -156,7 +180,7 @@ else
   option reltol=1e-5
   save v(vhold_a)
   tran 20p 1740n
-  meas tran hold_start find v(vhold_a) at=335n
+  meas tran hold_start find v(vhold_a) at=339.5n
   meas tran hold_end find v(vhold_a) at=1735n
   let droop_mv = 1000 * (hold_start - hold_end)
   print droop_mv

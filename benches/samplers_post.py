@@ -14,16 +14,22 @@ SAMPLER_FIGURES = [
     ("reset_ns", "detector reset to 10%", "ns"),
     ("reset_err_mv", "reset level error", "mV"),
     ("decide_ns", "strobe to decision", "ns"),
+    ("kick_hold_mv", "kick of the strobe on side a", "mV"),
+    ("kick_pre_mv", "kick of the strobe on the preamplifier output", "mV"),
+    ("hold_cm_mv", "side a at the strobe", "mV"),
+    ("pre_cm_mv", "preamplifier output common mode at the strobe", "mV"),
     ("idet_on_ua", "detector current", "uA"),
     ("idet_off_na", "detector current, disabled", "nA"),
-    ("ismp_on_ua", "sampler and comparator current", "uA"),
-    ("ismp_off_na", "sampler and comparator current, idle", "nA"),
+    ("ismp_on_ua", "sampler, preamplifier and comparator current", "uA"),
+    ("ismp_off_na", "sampler, preamplifier and comparator current, idle", "nA"),
     ("droop_mv", "droop of side a over 1.4 us", "mV"),
 ]
 NOISE_FIGURES = [
     ("t_int_ps", "first-stage integration time", "ps"),
     ("noise_bw_mhz", "noise bandwidth", "MHz"),
-    ("cmp_noise_uv", "comparator noise, input-referred rms", "uV"),
+    ("cmp_noise_uv", "preamplifier and comparator noise, input-referred rms", "uV"),
+    ("pre_gain", "preamplifier differential gain", ""),
+    ("settle_uv", "preamplifier error 5 ns after a 2 mV step, input-referred", "uV"),
 ]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^\s*Error|failed|no such vector|not available", re.IGNORECASE)

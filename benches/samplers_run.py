@@ -13,14 +13,17 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ["samplers.sp", "comparator_noise.sp"]
 
 
-def run_one(corner, seed, base):
-    folder = base / (corner if seed is None else f"{corner}_seed{seed}")
+def run_one(corner, seed, base, shift=0.0):
+    name = corner if seed is None else f"{corner}_seed{seed}"
+    if shift:
+        name += f"_shift{1000 * shift:+.0f}mv"
+    folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
 
     # Mismatch runs skip the droop run, which needs no seeds and takes most of the time.
     init = "set ngbehavior=hsa\n" + ("" if seed is None else "set no_droop\n")
     (folder / ".spiceinit").write_text(init)
-    (folder / "corner.spice").write_text(corners.header(corner, seed))
+    (folder / "corner.spice").write_text(corners.header(corner, seed) + f".param level_shift={shift}\n")
 
     logs = []
     for deck in DECKS:
@@ -47,6 +50,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, help="one mismatch seed")
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1 to N")
+    parser.add_argument("--shift", type=float, default=0.0, help="added to the held levels, in volts")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "build" / "samplers"))
     args = parser.parse_args()
@@ -58,7 +62,7 @@ def main():
     base = Path(args.out)
 
     if not args.seeds:
-        folder, figures, failure = run_one(args.corner, args.seed, base)
+        folder, figures, failure = run_one(args.corner, args.seed, base, args.shift)
         if failure:
             sys.exit(f"samplers: {folder}: {failure}")
         command = [sys.executable, str(ROOT / "benches" / "samplers_post.py"),
@@ -69,7 +73,7 @@ def main():
 
     seeds = list(range(1, args.seeds + 1))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda seed: run_one(args.corner, seed, base), seeds))
+        results = list(pool.map(lambda seed: run_one(args.corner, seed, base, args.shift), seeds))
 
     thresholds = []
     print(f"corner {args.corner}, {len(seeds)} mismatch seeds")

@@ -4,6 +4,7 @@
 .include code_mux.sp
 .include peak_det.sp
 .include track_hold.sp
+.include preamp.sp
 .include strongarm.sp
 .include cal_logic.sp
 
@@ -19,7 +20,8 @@ xmux vdd vss cal_bypass code0 code1 code2 code3 code_in0 code_in1 code_in2 code_
 xdet vdd vss ld det_en det_rst vbn vdet peak_det
 xhold_a vdd vss vdet trk_a vhold_a track_hold
 xhold_b vdd vss vdet trk_b vhold_b track_hold
-xcmp vdd vss vhold_a vhold_b strobe cmp strongarm
+xpre vdd vss vhold_a vhold_b det_en pre_p pre_n preamp
+xcmp vdd vss pre_p pre_n strobe cmp strongarm
 
 * search, with its input buffers and output drivers
 xlogic vdd vss clk rst_n en cal_bypass cmp code0 code1 code2 code3 done fast det_en det_rst
