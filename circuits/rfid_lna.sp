@@ -5,6 +5,7 @@
 .include peak_det.sp
 .include level_amp.sp
 .include track_hold.sp
+.include preamp.sp
 .include strongarm.sp
 .include cal_logic.sp
 
@@ -21,7 +22,8 @@ xdet vdd vss ld det_en det_rst vbn vdet vref peak_det
 xamp vdd vss vdet vref det_en vamp level_amp
 xhold_a vdd vss vamp trk_a vhold_a track_hold
 xhold_b vdd vss vamp trk_b vhold_b track_hold
-xcmp vdd vss vhold_a vhold_b strobe cmp strongarm
+xpre vdd vss vhold_a vhold_b det_en pre_p pre_n preamp
+xcmp vdd vss pre_p pre_n strobe cmp strongarm
 
 * search, with its input buffers and output drivers
 xlogic vdd vss clk rst_n en cal_bypass cmp code0 code1 code2 code3 done fast det_en det_rst
