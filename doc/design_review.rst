@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work, by reading the requirements and the plan and
 working concrete cases by hand. No simulation was run for the review itself. Rows R12 to R17 come
-from a second reading of the first working circuit, and R18 to R26 from the plan for the layout,
-the model and the logic's sign-off. The table keeps each fault that was found, how the design now
+from a second reading of the first working circuit, R18 to R26 from the plan for the layout,
+the model and the logic's sign-off, R27 to R32 from a review of the signed-off IP, and R33 to R38
+from the plan for the decision chain and the differential variant, with a numerical check of the
+``cal`` bench. Rows of that last set that belong to work not built yet (R30 to R33, R35 and R37)
+are added with it. The table keeps each fault that was found, how the design now
 avoids it, and the run or test that shows it.
 
 .. list-table::
@@ -131,8 +134,8 @@ avoids it, and the run or test that shows it.
      - The ``cal`` post script prints each code's held level at its strobe, each code's centre
        from an AC run after done, and ``offset_margin_mv``. ``make samplers`` runs 20 seeds and
        the passive corners (sigma 2.82 mV).
-     - The ``detector_margin`` row of our configuration (8.5 mV, 3 sigma) at every corner. It is
-       met at the five corners and missed at two crossings, which stand in the pending list.
+     - The ``detector_margin`` row of our configuration at every corner. At 8.5 mV (3 sigma) it
+       was met at the five corners and missed at two crossings, which R29 then mended.
    * - R15
      - The noise figure at ss_hot was 3.20 dB on the schematic, 0.3 dB inside the limit before
        any wiring, and the extraction adds gate-node capacitance.
@@ -263,3 +266,41 @@ avoids it, and the run or test that shows it.
      - ``make iip3-transistors``: -2.24 dBm on the transistors against -2.21 dBm from the model
        at tt, and -4.92 against -5.16 dBm at ss_hot. ``tests/test_model_fit.py`` has gm2 and the
        drain terms of known polynomials in both signs.
+   * - R29
+     - At ss_hot the best code was held 9.05 mV above the highest code centred more than 3% off,
+       against 8.44 mV for 3 sigma of the threshold, and five of CI's ten seeds at tt locked a
+       code other than the best one (codes 5, 6, 6, 6 and 8 against 7).
+     - risk to the centre rows under mismatch
+     - ``level_amp`` amplifies the detector's level against its own no-signal level by 1.3 to
+       1.9 ahead of both holds, and ``preamp`` divides the latch's offset and kick by about 5.
+       ``detector_margin`` rises to 10.8 mV, six times the new sigma of 1.80 mV (the aim of
+       1.4 mV is missed and listed as open), and ``detector_margin_ss_hot`` asks for 13.5 mV at
+       ss_hot.
+     - ``cal`` at every corner in CI (22.8 mV at ss_hot), the crossings' ``cal`` runs (12.8 mV
+       or more), and ``make samplers SEEDS=20``.
+   * - R34
+     - Gain ahead of the holds, or a larger StrongARM pair, would lift the held level plus the
+       strobe's 65 mV kick into the PMOS pair's stall near 0.7 V at ss_cold.
+     - the centre rows at the cold crossing
+     - The amplifier's output is referred low (0.16 V at the ss, -40 C crossing with passives low)
+       and its ceiling follows the PMOS threshold. The preamplifier's source followers take the
+       strobe's kick off the holds (0.51 mV), and the StrongARM pair is unchanged.
+     - ``cal`` prints ``held_max_v``: 0.408 V at the ss, -40 C crossing with passives low, and
+       0.392 V at ss_cold, where the search calibrates normally.
+   * - R36
+     - Twenty ``cal``-type runs took 123 of CI's 134.7 CPU-minutes, and more blocks would push
+       CI past its 30 minute aim, or near its 2 hour limit on a slower machine.
+     - the 30 minute aim
+     - Every ``cal`` transient ends 275 ns after done instead of at 2.7 us, which cut the tt run
+       from 369 to 261 CPU-seconds with identical figures. The step stays at 20 ps. Every bench's
+       CPU time is kept in the design notes.
+     - The whole CI run's CPU time, measured with ``time`` on a fresh clone (design notes, CPU
+       time).
+   * - R38
+     - The held levels converge with the square of the time step, and at 20 ps they tilt across
+       the codes by 0.7 to 0.8 mV against 10 ps.
+     - millivolt margins carry numerical error
+     - The step stays at 20 ps, and about 0.7 mV of numerical error is stated beside the margins.
+       A margin within 1 mV of its bound would be checked once at 10 ps. The smallest is 2.0 mV
+       above its bound.
+     - The design notes (Decision chain).

@@ -3,8 +3,9 @@
 A 920 MHz low-noise amplifier for the receive path of a UHF RFID reader, in SKY130 on one 1.8 V
 supply. It is an inductively degenerated cascode with a gate-source MIM capacitor Ce, and it drives
 an off-chip tank that centres itself on the carrier at power-up. A SystemVerilog search steps a
-4-bit MIM bank on the tank, a peak detector and a StrongARM comparator keep the code with the
-largest 920 MHz level, and the code is then frozen until the next reset.
+4-bit MIM bank on the tank, while a peak detector, a level amplifier, two track-and-holds, a
+preamplifier and a StrongARM comparator keep the code with the largest 920 MHz level, and the code
+is then frozen until the next reset.
 
 ```
           Lg (Q 30)                 lna_core                    Ld (Q 8) to vdd
@@ -13,11 +14,15 @@ largest 920 MHz level, and the code is then frozen until the next reset.
  source                      +-- ls -- Ls (Q 15) to vss     |   tank_bank <-- code_mux <-- code[3:0] from logic
                                                             |                    ^-------- code_in, cal_bypass
                                                          peak_det (AC-coupled)
-                                                            | vdet
+                                                            | vdet, vref (no-signal level)
+                                                         level_amp
+                                                            | vamp
                                               +-------------+-------------+
                                         track_hold a               track_hold b
                                               | vhold_a                   | vhold_b
-                                              +------- strongarm ---------+
+                                              +-------- preamp -----------+
+                                                           | pre_p, pre_n
+                                                        strongarm
                                                            | cmp
                                    cal_search (clk, rst_n, en, cal_bypass) --> code[3:0], done
 

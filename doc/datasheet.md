@@ -21,11 +21,15 @@ parallel with 150 fF on `rfout`.
  source                      +-- ls -- Ls (Q 15) to vss     |   tank_bank <-- code_mux <-- code[3:0] from logic
                                                             |                    ^-------- code_in, cal_bypass
                                                          peak_det (AC-coupled)
-                                                            | vdet
+                                                            | vdet, vref (no-signal level)
+                                                         level_amp
+                                                            | vamp
                                               +-------------+-------------+
                                         track_hold a               track_hold b
                                               | vhold_a                   | vhold_b
-                                              +------- strongarm ---------+
+                                              +-------- preamp -----------+
+                                                           | pre_p, pre_n
+                                                        strongarm
                                                            | cmp
                                    cal_search (clk, rst_n, en, cal_bypass) --> code[3:0], done
 
@@ -37,8 +41,10 @@ parallel with 150 fF on `rfout`.
 | lna_core | M1 (80 um, 40 fingers), cascode M2, Ce, Cin, Cout, the mirror M3 with Rref and Rb, enable and fast-charge switches |
 | tank_bank | fixed MIMs and 15 switched unit MIMs (bits of 1, 2, 4 and 8 units) in a common-centroid array, with their switches and drivers |
 | code_mux | passes `code_in` to the bank while `cal_bypass` is 1, otherwise the searched code |
-| peak_det | AC-coupled source-follower peak detector on `ld`, with a reset |
+| peak_det | AC-coupled source-follower peak detector on `ld`, with a reset and its no-signal level brought out as `vref` |
+| level_amp | amplifies the detector's level against `vref` by 1.3 to 1.9, with its output referred low, ahead of both holds |
 | track_hold | two identical track-and-holds that take turns holding the best level |
+| preamp | source followers on the holds and a folded-cascode stage with a gain of about 5, ahead of the latch |
 | strongarm | StrongARM comparator with an SR latch |
 | cal_search | the search, synthesisable SystemVerilog |
 

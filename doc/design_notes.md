@@ -236,8 +236,9 @@ the gain fell 0.04 to 0.07 dB, and S11 and the noise figure did not move.
 
 The `cal` post script reads every code's held level at its strobe and every code's centre from
 an AC run after done, and prints `offset_margin_mv`, the best code's level less the highest level
-of any code centred more than 3% from the carrier. Its row asks for 3 sigma of the samplers'
-threshold (8.5 mV). On the extracted core (`signoff sim signoff/rfid_lna.toml cal`):
+of any code centred more than 3% from the carrier. Its row first asked for 3 sigma of the
+samplers' threshold (8.5 mV). Before the level amplifier and the preamplifier, on the extracted
+core (`signoff sim signoff/rfid_lna.toml cal`):
 
 | corner | found code | far code | margin |
 |---|---|---|---|
@@ -254,12 +255,126 @@ follower, reset follower and replica bodies tied to their sources, which needs a
 (11.04 mV), and both together (11.47 mV, and +7% at the ff rc-high crossing). The follower's
 incremental gain of about 0.57 limits the slope, and the gain was too small for the change. The
 other lever is a larger comparator pair, which costs the kickback headroom at ss_cold described
-above. Neither was made.
+above. Neither was made. The decision chain below replaced both.
 
 One of the ten mismatch seeds at tt (sample 2) now locks code 5, 2.20% off, while code 7 is held
 5.5 mV higher, which is about 2 sigma of the threshold. The same sample with the search before
 the settle change locks the same code. The seeds fall on other devices since the extraction
 renumbered them, so the worst seed of the schematic (0.63%) is not comparable.
+
+## Decision chain
+
+The margin above was about three sigma of the threshold, and five of CI's ten seeds at tt locked
+a code other than the best one. We raised the level difference between codes with gain in the
+shared path, and cut the threshold's spread with a preamplifier ahead of the latch.
+
+`level_amp` sits between the detector and both holds. It amplifies vdet against `vref`, the
+source of the detector's reset follower, which sits at the no-signal level and sees no tone. Its
+offset and drift are common to both holds, so they cancel at the comparator. It is a PMOS pair
+at 0.15 um length with its bodies on the tail, into a 1.2 kohm res_high_po load and a 0.5 pF MIM to
+vss. The vdet side is twice as wide as the `vref` side, so with no tone it takes most of the tail.
+The output then sits low (0.17 to 0.26 V) and its ceiling is about four times that level, which
+is lowest where the headroom is tightest. The amplifier draws 0.93 mA at tt during the search and
+nothing after done, because its enable is `det_en`.
+
+| corner | no-signal output | small-signal gain | ceiling |
+|---|---|---|---|
+| tt | 0.223 V | 1.79 | 0.84 V |
+| ss_cold | 0.171 V | 1.90 | 0.61 V |
+| ss_hot | 0.238 V | 1.78 | 0.81 V |
+| ff_cold | 0.194 V | 1.69 | 0.85 V |
+| ff_hot | 0.257 V | 1.54 | 0.93 V |
+| ss, -40 C, 1.7 V, res and cap low | 0.161 V | 1.75 | 0.56 V |
+| ff, 85 C, 1.7 V, res and cap low | 0.208 V | 1.34 | 0.76 V |
+| ff, 85 C, 1.7 V, res and cap high | 0.218 V | 1.44 | 0.82 V |
+
+These come from a DC sweep of vdet against `vref` in a short design deck (peak_det, level_amp
+and both holds with a tone stand-in), which is not kept in the project.
+
+`preamp` sits between the holds and the StrongARM. The holds drive only PMOS source followers
+(1200/0.2 um, body at vdd) with fixed currents, which feed an NMOS pair in weak inversion and a
+PMOS folded cascode into 4.5 kohm loads to vss. Its gain is 5.0 at tt (3.6 to 5.2 over the corners
+and crossings), its output common mode 0.13 V, and it draws about 0.39 mA during the search and
+nothing after done. It settles to 65 uV of a 2 mV step, referred to its input, in the 5 ns
+between the free side opening and the strobe. The strobe's kick on the holds fell from 65 mV to
+0.51 mV, so the held levels no longer need room for it. The StrongARM's own kick now lands on
+the preamplifier's outputs (0.94 V at tt), after the decision. The `cal` run at ss_cold, where
+that kick once stalled the latch, calibrates normally.
+
+| figure | before | after | run |
+|---|---|---|---|
+| threshold sigma, 20 seeds at tt | 2.82 mV | 1.31 mV | `make samplers SEEDS=20`, before the level amplifier was added to the bench |
+| threshold mean, 20 seeds at tt | -0.15 mV | -0.88 mV | the same |
+| threshold sigma, 20 seeds at tt, with the level amplifier | | 1.80 mV | `make samplers SEEDS=20` (5000 CPU-seconds, 26 minutes on 4 jobs) |
+| threshold mean, the same | | -0.06 mV | the same |
+| kick on the holds at the strobe | 65 mV | 0.51 mV | `make samplers` at tt |
+| droop of the held side over 1.4 us | 2 uV | 64 uV, rising | the same |
+| strobe to decision | 0.28 ns | 0.47 ns | the same |
+| comparator noise, referred to the input | 0.24 mV rms | 0.34 mV rms | `comparator_noise.sp`, an estimate from `.noise` of the preamplifier and the linearised latch |
+
+The preamplifier's own offset is 0.98 mV sigma over 20 seeds of its operating point, shared about
+equally between the followers, their current sources and the NMOS pair, and the latch's offset
+divided by the preamplifier's gain makes up most of the rest. With the level amplifier ahead of
+the holds in the bench, as in the IP, the sigma rose to 1.80 mV and the mean moved to -0.06 mV.
+The amplifier is common to both holds, and why it widens the spread was not found. The held
+levels now sit near 0.45 V at tt instead of 0.3 V, where the preamplifier's offset may differ, but
+that was not run. The specification's aim for this work was 1.4 mV, so the sigma stands in
+`signoff/pending`. The detector_margin row rises to six times 1.80 mV, 10.8 mV.
+
+With both stages, `cal` on the extracted core (`signoff sim signoff/rfid_lna.toml cal --corner C
+--samples 0`, one run at each corner):
+
+| corner | found code | nearest code | far code | margin | highest held level |
+|---|---|---|---|---|---|
+| tt | 7 (0.24%) | 7 | 4 | 21.93 mV | 0.450 V |
+| ss_cold | 2 (0.36%) | 2 | 5 | 24.78 mV | 0.392 V |
+| ss_hot | 2 (0.38%) | 2 | 5 | 22.78 mV | 0.356 V |
+| ff_hot | 13 (0.51%) | 14 | 10 | 18.06 mV | 0.460 V |
+
+At ff_hot codes 13 and 14 are held at 0.4602 V both, because the carrier lies between their
+centres (0.51% and -0.30%), and the search kept the first. The supply current after done and the
+done time did not move (3.27 mA and 1.6252 us at tt).
+
+At the crossings the `cal` runs were made with the level amplifier before the preamplifier was
+added (`signoff sim` on the configuration that `make crossings` writes, one run at each):
+
+| crossing | found code | margin, before | margin | highest held level |
+|---|---|---|---|---|
+| ss, -40 C, 1.7 V, res and cap low | 13 (0.49%) | 16.58 mV | 28.70 mV | 0.408 V |
+| ff, 85 C, 1.7 V, res and cap low | 13 (0.52%) | 8.50 mV | 14.33 mV | 0.367 V |
+| ff, 85 C, 1.7 V, res and cap high | 2 (0.51%) | 8.02 mV | 12.78 mV | 0.354 V |
+| ss, 85 C, 1.7 V, res and cap low | 13 (0.52%) | 12.8 mV | 23.02 mV | 0.355 V |
+
+The highest held level at the ss, -40 C crossing with passives low is 0.408 V, so even the old
+65 mV kick would stay under the 0.5 V where the StrongARM's PMOS pair starts to stall at ss_cold.
+Adding the preamplifier moved the margins at the corners by 0.33 mV at most (22.26 to 21.93 mV
+at tt, 22.72 to 22.78 mV at ss_hot), so these figures stand for the crossings within about that.
+`make crossings` was not run again on the merged chain.
+
+The held levels carry numerical error from the 20 ps step of the transient. Against a 10 ps run
+of the old deck they read up to 0.7 to 0.8 mV off, tilted across the codes, so every margin here
+carries about 0.7 mV of it. The smallest margin, 12.78 mV, is 2.0 mV above its 10.8 mV bound, so no
+10 ps check was needed.
+
+### Mismatch seeds
+
+The ten fixed seeds of CI's `cal` run at tt, with the code that each locks and the code whose
+centre lies nearest the carrier:
+
+SEEDS_TABLE
+
+### Failures met in the decision chain
+
+| failure | cause | fix |
+|---|---|---|
+| level_amp's gain was 0.2 to 0.8 with its tail in triode | at 0.5 um length the PMOS threshold is about 1.0 V at tt and 1.12 V at ss_cold, so the pair's sources sat 1.5 V up | 0.15 um length, where the threshold falls to 0.68 V at tt and 0.90 V at ss_cold |
+| a symmetric pair saturated before the tone level at the ss, -40 C crossing | with a 50/50 split the output's ceiling is only twice its no-signal level, and a degeneration resistor that fixed it cut the gain to 1.1 | the vdet side twice as wide, with no degeneration |
+| the held level settled to only -100 uV at ss_hot | a 1 pF ripple filter on the 1.4 kohm load behind a 1.6 kohm switch and 1.5 pF hold | 0.5 pF, -75 uV |
+| carrier ripple left 0.3 to 0.7 mV of random error per code on the held level | the track closes at a different carrier phase in each code, and vamp carried 6 to 14 mVpp of 920 MHz | the 0.5 pF filter, which leaves about 0.3 mV |
+| a held side followed the free side's later steps by 1.4 to 7% | a differential pair on the holds carries tail and drain charge that depends on the other input | source followers with fixed currents at the preamplifier's inputs, so each held node sees its own voltage only |
+| the preamplifier's offset was 2.2 mV | the follower current sources and the fold sources ran at low overdrive with small area | a larger ratio of pair current to load current, and larger devices, for 0.98 mV |
+| a follower pole at 32 MHz | a 400 um2 NMOS pair on the followers' outputs | a 100 um2 pair and followers at 10 units of current, about 160 MHz |
+| the preamplifier's bias never settled in the bench | mirror gates at 8 um length put about 37 pF on the bias node, fed with 6 uA | 4 um units, a 4-unit reference and a start-up pull-down switched by en |
 
 ## Stability and start-up
 
@@ -289,10 +404,11 @@ build/crossings/summary.md. It is not part of CI.
 | ff, 85 C, 1.7 V, res and cap high | S11 -13.7 dB, NF 2.67 dB, mu 1.001 | threshold -0.37 mV | code 2, 0.51%, margin 8.02 mV (missed) |
 | ss, 85 C, 1.7 V, res and cap low | S11 -13.1 dB, NF 2.35 dB, mu 1.001 | threshold -0.33 mV | code 14, 0.28%, margin 12.8 mV |
 
-Every locked row is met at every crossing. The detector margin misses its 8.5 mV bound at the
-two ff crossings on 1.7 V, where a far code lands at 3.01 to 3.04% with its level 8.0 to 8.5 mV
-below the best. Those two cases stand in `signoff/pending`. The cap-low crossings use code 14,
-which keeps one spare code at the top end.
+This table is from the chain before the level amplifier and the preamplifier. Every locked row was
+met at every crossing, but the detector margin missed its 8.5 mV bound at the two ff crossings on
+1.7 V, where a far code lands at 3.01 to 3.04% with its level 8.0 to 8.5 mV below the best. With
+the level amplifier they read 14.33 and 12.78 mV (Decision chain, above), and the item left the
+pending list. The cap-low crossings use code 14, which keeps one spare code at the top end.
 
 ## Model
 
