@@ -33,9 +33,10 @@ is then frozen until the next reset.
 
 lna_core and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS (`signoff run
 signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates their
-capacitance-only extraction, while the detector, the samplers, the comparator, the multiplexer and
-the search stay schematic (transistors with junction areas and estimated wire loads). The figures
-below come from that run, in `.ci/run` on a fresh clone of commit c53de01, on the five corners of
+capacitance-only extraction, while the detector, the level amplifier, the samplers, the
+preamplifier, the comparator, the multiplexer and the search stay schematic (transistors with
+junction areas and estimated wire loads). The figures below come from that run, in `.ci/run` on a
+fresh clone of commit 955142b, on the five corners of
 the specification and ten fixed mismatch seeds at tt. That run ends in SIGNOFF PASS. The datasheet
 gives every figure at each corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks
@@ -47,17 +48,18 @@ drawn.
 | gain, port to mixer input at 920 MHz after calibration | 13 dB or more | 22.35 dB | ss_hot | 23.44 dB | extracted core |
 | noise figure, 50 ohm source (`.noise`) | 3.5 dB or less (stretch 2.5 dB at tt) | 3.01 dB | ss_hot | 1.91 dB | extracted core |
 | S11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.88 dB | ss_hot | -23.29 dB | extracted core |
-| tank centre after calibration | within 3% | 0.38% | ss_hot | 0.24% (code 7) | extracted core |
-| tank centre, ten mismatch seeds | within 3% | 2.20% | tt, sample 2 | | extracted core |
+| tank centre after calibration | within 3% | 0.51% | ff_hot | 0.24% (code 7) | extracted core |
+| tank centre, ten mismatch seeds | within 3% | 1.17% | tt, sample 7 | | extracted core |
 | tank centre, enable raised after reset release | within 3% (own row) | 0.74% | ss_cold | 0.24% | extracted core |
-| tank centre, board inductor 5% high | within 3% (own row, ss only) | 0.35% | ss_hot | | extracted core |
-| detector margin over the comparator's 3 sigma | 8.5 mV or more (own row) | 9.05 mV | ss_hot | 11.78 mV | extracted core |
+| tank centre, board inductor 5% high | within 3% (own row, ss only) | 0.87% | ss_cold | | extracted core |
+| detector margin over six sigma of the decision threshold | 10.8 mV or more (own row) | 18.06 mV | ff_hot | 21.93 mV | extracted core |
+| detector margin at ss_hot | 13.5 mV or more (own row) | 22.78 mV | ss_hot | | extracted core |
 | calibration done after reset release | 2 us or less | 1.625 us | every corner | 1.625 us | extracted core |
 | supply current after done | 4.4 mA or less at tt | | | 3.27 mA | extracted core |
 | tone gain of the whole circuit after done | 13 dB or more | 22.29 dB | ss_hot | 23.43 dB | extracted core |
 | Edwards-Sinsky mu, 0.1 to 5 GHz, all codes | 1 or more | 1.001 | tt | 1.001 | extracted core |
-| IIP3 at 920 MHz | -12 dBm or more (stretch -8 dBm) | -4.13 dBm | ss_hot | -1.19 dBm | model |
-| model against transistors, 920 MHz gain at the best code | 0.5 dB or less | 0.045 dB | ss_hot | 0.004 dB | model and extracted core |
+| IIP3 at 920 MHz | -12 dBm or more (stretch -8 dBm) | -5.16 dBm | ss_hot | -2.21 dBm | model |
+| model against transistors, 920 MHz gain, worst of all 16 codes | 0.5 dB or less | 0.241 dB | ss_cold | 0.211 dB | model and extracted core |
 | failed checks of the search's testbench | none | 0 of 1945 | | | RTL in Icarus |
 | outputs unknown after reset | none | 0 | | | synthesised netlist in Icarus |
 | routed search: DRC and antenna violations | none | 0 | | | stock OpenROAD flow |
@@ -75,6 +77,14 @@ search for the largest level finds. The peak of abs(Z) lies about 0.9% higher (9
 The noise figure leaves out M1's gate and source resistance, which the extraction does not see.
 With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads 3.15 dB at ss_hot
 (one `rf` run outside CI, see the design notes).
+
+The search compares held levels, so its margin sets how far a mismatch draw can pull it off the
+best code. `level_amp` amplifies the detector's level against the detector's own no-signal level
+by 1.3 to 1.9 ahead of both holds, and `preamp` (source followers on the holds and a gain of about
+5) sits ahead of the StrongARM, so the strobe no longer kicks the holds. Nine of CI's ten seeds at
+tt now lock the code nearest the carrier and the tenth its neighbour, where five of them missed it
+before. The model's IIP3 agrees with the transistors' own two-tone runs within 0.03 dB at tt and
+0.24 dB at ss_hot (`make iip3-transistors`).
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the
 checks catch a designer's slip:
@@ -102,10 +112,10 @@ The layouts, made from the GDS by `make plots`:
 | `make devices` | draws one device of each kind with the same script and runs DRC and LVS on them |
 | `make plots` | renders the layouts into doc/ |
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
-| `make samplers` | the two track-and-holds and the comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`) |
+| `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
-| `make iip3-transistors` | the transistors' own two-tone IIP3 at tt, outside CI (about 10 CPU-minutes) |
+| `make iip3-transistors` | the transistors' own two-tone IIP3 beside the model's at tt and ss_hot, or at `CORNER`, outside CI (about 10 CPU-minutes a corner) |
 | `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
 | `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |
 | `make -j4 datasheet` | the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep) and its plots, from those and from the last `signoff run` |
@@ -124,9 +134,10 @@ is signed off.
 ## Open items
 
 `signoff/pending` lists what is still open, each with its reason. Every row of the specification
-is met, and `signoff run` of both configurations ends in SIGNOFF PASS. Our own detector-margin row
-misses its bound at two crossings of the specification's ranges, which run outside CI
-(`make crossings`), and stays listed.
+is met, and `signoff run` of both configurations ends in SIGNOFF PASS. The decision threshold's
+sigma over 20 mismatch seeds of `make samplers` is 1.80 mV with the level amplifier in the bench,
+against an aim of 1.4 mV, and stays listed. Our `detector_margin` row is set at six times that
+sigma (10.8 mV) and is met at every corner and crossing.
 
 ## Layout of the repository
 

@@ -361,7 +361,25 @@ carries about 0.7 mV of it. The smallest margin, 12.78 mV, is 2.0 mV above its 1
 The ten fixed seeds of CI's `cal` run at tt, with the code that each locks and the code whose
 centre lies nearest the carrier:
 
-SEEDS_TABLE
+| seed | nearest code | before: locked code | before: centre error | after: locked code | after: centre error |
+|---|---|---|---|---|---|
+| 1 | 7 | 8 | 0.89% | 7 | 0.24% |
+| 2 | 7 | 5 | 2.20% | 7 | 0.23% |
+| 3 | 7 | 6 | 1.17% | 7 | 0.24% |
+| 4 | 7 | 7 | 0.24% | 7 | 0.24% |
+| 5 | 7 | 6 | 1.16% | 7 | 0.23% |
+| 6 | 7 | 7 | 0.24% | 7 | 0.24% |
+| 7 | 7 | 7 | 0.24% | 6 | 1.17% |
+| 8 | 7 | 6 | 1.17% | 7 | 0.24% |
+| 9 | 7 | 7 | 0.24% | 7 | 0.24% |
+| 10 | 7 | 7 | 0.24% | 7 | 0.24% |
+
+Before is the `cal` bench with the detector feeding the holds directly and no preamplifier
+(`signoff sim signoff/rfid_lna.toml cal --corner tt`, transient ended 275 ns after done). After is
+CI's run of the merged chain on a fresh clone. Nine seeds now lock the nearest code, and seed 7
+locks its neighbour, code 6, 1.17% off, with code 7 held 2.4 mV higher. That is 1.3 sigma of the
+new threshold, so a neighbour still loses now and then. A far code no longer wins, because its
+margin (19.7 mV at the least) is about eleven times the sigma.
 
 ### Failures met in the decision chain
 
