@@ -89,27 +89,27 @@ resistor and capacitor corners, the fast ones the low.
 | noise figure, 50 ohm source | at most 3.5 dB (stretch 2.5 dB at tt) | 1.91 dB | 3.01 dB | ss_hot | extraction | CI, `rf` |
 | S11, 910 to 930 MHz, all 16 codes | at most -10 dB | -23.29 dB | -11.88 dB | ss_hot | extraction | CI, `rf` |
 | Edwards-Sinsky mu, 0.1 to 5 GHz, all 16 codes | at least 1 | 1.001 | 1.001 | tt | extraction | CI, `rf` |
-| tank centre after calibration | within 3% | 0.24% (code 7) | 0.38% | ss_hot | extraction | CI, `cal` |
-| tank centre, ten fixed mismatch seeds, offsets untrimmed | within 3% | | 2.20% | tt, seed 2 | extraction | CI, `cal` |
+| tank centre after calibration | within 3% | 0.24% (code 7) | 0.51% | ff_hot | extraction | CI, `cal` |
+| tank centre, ten fixed mismatch seeds, offsets untrimmed | within 3% | | 1.17% | tt, seed 7 | extraction | CI, `cal` |
 | calibration done after reset release, 100 MHz clock | at most 2 us | 1.6252 us | 1.6253 us | ss_cold | extraction | CI, `cal` |
 | supply current after done | at most 4.4 mA at tt | 3.27 mA | | | extraction | CI, `cal` |
-| IIP3 | at least -12 dBm (stretch -8 dBm) | -1.19 dBm | -4.13 dBm | ss_hot | model | CI, `model` |
-| model against transistors, 920 MHz gain at the best code | at most 0.5 dB | 0.004 dB | 0.045 dB | ss_hot | model and extraction | CI, `model` |
+| IIP3 | at least -12 dBm (stretch -8 dBm) | -2.21 dBm | -5.16 dBm | ss_hot | model | CI, `model` |
+| model against transistors, 920 MHz gain, worst of all 16 codes | at most 0.5 dB | 0.211 dB | 0.241 dB | ss_cold | model and extraction | CI, `model` |
 | tank centre, en raised 300 ns after reset release (own row) | within 3% | 0.24% | 0.74% | ss_cold | extraction | CI, `cal_en_late` |
-| tank centre, Ld 5% high (own row, ss corners) | within 3% | | 0.35% | ss_hot | extraction | CI, `cal_ld_high` |
-| detector margin over the comparator's 3 sigma (own row) | at least 8.5 mV | 11.78 mV | 9.05 mV | ss_hot | extraction | CI, `cal` |
+| tank centre, Ld 5% high (own row, ss corners) | within 3% | | 0.87% | ss_cold | extraction | CI, `cal_ld_high` |
+| detector margin over six sigma of the decision threshold (own row) | at least 10.8 mV | 21.93 mV | 18.06 mV | ff_hot | extraction | CI, `cal` |
+| detector margin at ss_hot (own row) | at least 13.5 mV | | 22.78 mV | ss_hot | extraction | CI, `cal` |
 
 Every row is met at each of its corners. "Own row" marks a row that the project added to the
 specification's list to guard a case found in the design review.
 
 The source column says where each figure comes from. "Extraction" means that lna_core and
 tank_bank are simulated as their capacitance-only extraction from the layout, while code_mux,
-peak_det, the track-and-holds and the comparator are transistor schematics with junction areas
-and estimated wire loads, and the search runs in ngspice through d_cosim. "Model" means the
+peak_det, level_amp, the track-and-holds, preamp and the comparator are transistor schematics with
+junction areas and estimated wire loads, and the search runs in ngspice through d_cosim. "Model" means the
 Verilog-A model of lna_core and tank_bank, fitted at that corner to the extracted blocks by the
 same bench. Every figure marked CI comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on
-a fresh clone of commit c53de01 (20 min 31 s of wall time on 8 cores). Commits c8ecf87 and
-ba55fdc gave the same figures.
+a fresh clone of commit 955142b (27 min of wall time on 8 cores, 144 CPU-minutes).
 
 The noise figure leaves out M1's gate, contact and source resistance, which a capacitance-only
 extraction does not see. With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads
@@ -128,16 +128,16 @@ transistors, and then runs two tones at 919.5 and 920.5 MHz at -50, -45 and -40 
 record is 2 us, the tones' common period, and the slopes of the fundamental and of IM3 must lie
 within 1 +- 0.05 and 3 +- 0.15.
 
-| corner | best code | gain, transistors | gain, model | error at best code | largest error, all codes | IIP3 | P1dB | input Q | model peak, code 0 and 15 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 23.72 dB | 23.72 dB | 0.004 dB | 0.21 dB | -1.19 dBm | -12.1 dBm | 1.35 | 987.5 and 870.0 MHz |
-| ss_cold | 2 | 23.27 dB | 23.27 dB | 0.004 dB | 0.24 dB | -2.34 dBm | -12.8 dBm | 1.20 | 937.5 and 825.0 MHz |
-| ss_hot | 2 | 22.62 dB | 22.58 dB | 0.045 dB | 0.18 dB | -4.13 dBm | -14.5 dBm | 1.18 | 932.5 and 827.5 MHz |
-| ff_cold | 14 | 23.85 dB | 23.85 dB | 0.002 dB | 0.20 dB | 1.02 dBm | -10.0 dBm | 1.58 | 1045.0 and 920.0 MHz |
-| ff_hot | 13 | 23.54 dB | 23.54 dB | 0.002 dB | 0.20 dB | -0.38 dBm | -11.5 dBm | 1.55 | 1042.5 and 922.5 MHz |
+| corner | best code | largest gain error, all codes (at code) | error at best code | IIP3 | P1dB | clamped parameters |
+|---|---|---|---|---|---|---|
+| tt | 7 | 0.211 dB (12) | 0.004 dB | -2.21 dBm | -12.2 dBm | none |
+| ss_cold | 2 | 0.241 dB (8) | 0.004 dB | -3.14 dBm | -13.2 dBm | none |
+| ss_hot | 2 | 0.177 dB (8) | 0.045 dB | -5.16 dBm | -14.8 dBm | gate shunt fitted at -14.5 uS, 1 uS used |
+| ff_cold | 14 | 0.204 dB (0) | 0.002 dB | 0.21 dBm | -10.2 dBm | none |
+| ff_hot | 13 | 0.198 dB (0) | 0.002 dB | -1.58 dBm | -11.7 dBm | none |
 
-Gains here are the `model` bench's small-signal AC at 920 MHz without the detector on `ld`, so
-they differ a little from the `cal` figures above. P1dB comes from a single tone into the model.
+The gain errors compare the `model` bench's small-signal AC at 920 MHz without the detector on
+`ld`, so its best code can differ from the `cal` run's. P1dB comes from a single tone into the model.
 The gate swing at tt is 2.52 times the port voltage, against 2Q = 2.71 from the fitted Ct alone
 (`gate_swing` of `signoff sim signoff/rfid_lna.toml model --corner tt`).
 
@@ -147,12 +147,17 @@ at 987.5, 925.0 and 870.0 MHz at codes 0, 7 and 15 (on a 2.5 MHz grid), against 
 
 ![Model against the extracted core and bank at tt](model.png)
 
-The model is fitted at the best code, so its gain there agrees almost exactly. Across all 16 codes
-it stays within 0.24 dB of the transistors (`gain_err_max_db`). At tt the transistors' own
-two-tone run (`make iip3-transistors`, code 7, tones at -40, -35 and -30 dBm, 2 us records) gives
--2.24 dBm, so the model reads about 1 dB high. The fundamentals agree to four digits, and the
-transistors' IM3 is 1.8 dB higher than the model's. Every corner keeps more than 6 dB of margin
-to the specification's -12 dBm even after that correction.
+The model is fitted at the best code, so its gain there agrees almost exactly, and the row is
+judged on the worst of all 16 codes. M1's drain sits near the edge of saturation, so the swing at
+`ld` reaches it through the cascode. The model carries that as drain terms fitted from a joint
+sweep of the gate and `ld`, beside gm2 and gm3. The transistors' own two-tone runs (`make
+iip3-transistors`, tones at -40, -35 and -30 dBm, 2 us records, at the best code) agree with the
+model:
+
+| corner | transistors | model | model less transistors |
+|---|---|---|---|
+| tt, code 7 | -2.24 dBm | -2.21 dBm | +0.03 dB |
+| ss_hot, code 2 | -4.92 dBm | -5.16 dBm | -0.24 dB |
 
 ## Calibration
 
@@ -168,21 +173,26 @@ lies nearest the carrier. We define the tank centre as the frequency where the a
 has no imaginary part. The peak of abs(Z) at `ld` lies a little higher, as it does in any tank
 whose loss sits in series with its inductor or capacitors rather than across it:
 
-| corner | found code | tank centre | peak of abs(Z) | centre error | detector margin |
-|---|---|---|---|---|---|
-| tt | 7 | 922.16 MHz | 930.82 MHz | 0.24% | 11.78 mV |
-| ss_cold | 2 | 923.27 MHz | 932.11 MHz | 0.36% | 10.27 mV |
-| ss_hot | 2 | 923.52 MHz | 932.39 MHz | 0.38% | 9.05 mV |
-| ff_cold | 14 | 917.06 MHz | 925.69 MHz | 0.32% | 20.58 mV |
-| ff_hot | 14 | 917.26 MHz | 925.83 MHz | 0.30% | 9.16 mV |
+| corner | found code | tank centre | peak of abs(Z) | centre error | detector margin | highest held level |
+|---|---|---|---|---|---|---|
+| tt | 7 | 922.17 MHz | 930.82 MHz | 0.24% | 21.93 mV | 0.450 V |
+| ss_cold | 2 | 923.28 MHz | 932.12 MHz | 0.36% | 24.78 mV | 0.392 V |
+| ss_hot | 2 | 923.52 MHz | 932.39 MHz | 0.38% | 22.78 mV | 0.356 V |
+| ff_cold | 13 | 924.47 MHz | 933.03 MHz | 0.49% | 40.44 mV | 0.533 V |
+| ff_hot | 13 | 924.67 MHz | 933.18 MHz | 0.51% | 18.06 mV | 0.460 V |
 
-These come from CI's `cal` runs. The peak of abs(Z) lies 0.93 to 0.96% above the centre.
+These come from CI's `cal` runs. The peak of abs(Z) lies 0.92 to 0.96% above the centre. At the ff
+corners codes 13 and 14 are held within 0.1 mV of each other, because the carrier lies between
+their centres, and the search keeps the first.
 
 The detector margin is the held level of the found code over the highest level of any code centred
-more than 3% from the carrier. It must exceed 3 sigma of the comparator's threshold (8.5 mV), so
-that an untrimmed offset cannot pick a far code. It is met at every corner (table above), but at
-two crossings of the specification's ranges (ff, 85 C, 1.7 V) it reads 8.50 and 8.02 mV. At those
-points the far code still lands within 3.04% of the carrier.
+more than 3% from the carrier. It must exceed six times the sigma of the decision threshold
+(1.80 mV over 20 mismatch seeds of `make samplers` at tt), so 10.8 mV, so that an untrimmed offset
+cannot pick a far code. The held levels carry about 0.7 mV of numerical error from the
+transient's 20 ps step. At the four crossings of the specification's ranges the margin is 12.8 to
+28.7 mV, and the highest held level at the ss, -40 C, 1.7 V crossing with passives low is 0.408 V
+(one `cal` run at each, before the preamplifier was added). The level amplifier and preamplifier
+run only during the search (0.93 and 0.39 mA at tt) and are off after done.
 
 Each corner keeps at least one spare code at both ends of the range:
 
@@ -202,14 +212,16 @@ code 14 and code 15 is the spare below the carrier.
 | condition | supply current | source and run |
 |---|---|---|
 | after done, tt | 3.27 mA | extraction, CI (`cal`) |
-| after done, ss_cold and ss_hot | 2.47 and 2.57 mA | extraction, CI (`cal`) |
-| after done, ff_cold and ff_hot | 4.14 and 4.23 mA | extraction, CI (`cal`) |
+| after done, ss_cold and ss_hot | 2.47 and 2.58 mA | extraction, CI (`cal`) |
+| after done, ff_cold and ff_hot | 4.15 and 4.23 mA | extraction, CI (`cal`) |
 | en low, tt | 0.69 uA | extraction, `make datasheet` (`standby`) |
 | en low, ss_cold and ss_hot | 0.61 and 0.68 uA | extraction, `make datasheet` (`standby`) |
 | en low, ff_cold | 0.68 uA | extraction, `make datasheet` (`standby`) |
 | en low, ff_hot | 3.75 uA | extraction, `make datasheet` (`standby`) |
 
-The standby figures are the mean supply current over the last 500 ns of a 1.5 us transient with
+During the search the level amplifier and the preamplifier add about 0.93 and 0.39 mA at tt
+(design notes). The standby figures were run before those two stages were added, and were not run
+again. The standby figures are the mean supply current over the last 500 ns of a 1.5 us transient with
 `en` low, the clock running and the carrier present. The port-to-mixer tone gain is then -34 to
 -37 dB. At ff_hot the current is five times that of the other corners, as leakage would be,
 though which devices carry it was not measured.
@@ -267,5 +279,6 @@ bound -11 dB) and the largest step of tank_bank on an 8 nH inductor (1.37%, boun
 
 The plots of this datasheet are made by `doc/plots.py` (`make datasheet`), the sweep from the
 datasheet's own `sweep` run and the corner, calibration and model plots from CI's run of commit
-c53de01.
+c53de01, before the level amplifier, the preamplifier and the model's drain terms. They were not
+made again.
 The layouts are rendered by `layout/plot_layout.py` (`make plots`).
