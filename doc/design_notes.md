@@ -156,10 +156,10 @@ Some budgets of the plan are missed, though the rows that they serve are met:
 | S11 at the corners | -12 dB | -11.9 dB at ss_hot | Re(Zin) moves with the MIM spread while gm moves the other way |
 | mu | 1.2 | 1.001 | the minimum sits at 0.1 and 5 GHz, where the two-port is nearly lossless and mu is about 1/abs(S22) |
 | detector gain | 0.85 | 0.33 (absolute), 0.56 (incremental) | rectification loss of the follower in subthreshold, which the larger tone makes up for |
-| comparator offset | sigma 0.7 mV | sigma 2.82 mV, 20 seeds | threshold including pedestal and kickback mismatch, 15 um2 pair (see above) |
-| comparator noise | not budgeted | 0.24 mV rms at tt, 0.28 mV at ff_hot | estimate from `.noise` of the input pair at the start of evaluation, over 1/(2 t_int) |
+| comparator offset | sigma 0.7 mV | sigma 1.80 mV, 20 seeds | threshold including the level amplifier, pedestal and kickback mismatch and the preamplifier (Decision chain). It was 2.82 mV before the preamplifier |
+| comparator noise | not budgeted | 0.34 mV rms at tt | estimate from `.noise` of the preamplifier and the linearised latch, referred to the input. It was 0.24 mV before the preamplifier, by another method |
 | bank step | 1.2% | 1.29% at ss_hot | the fixed part was trimmed down on the extracted core, so each unit is a larger share of the tank |
-| CPU time of one `cal` run | 4 minutes | 6.1 minutes | extracted core and bank (below) |
+| CPU time of one `cal` run | 4 minutes | 5.1 minutes at tt | extracted core and bank and the decision chain's stages (below) |
 | supply current with en low | below 1 uA | 0.61 to 0.69 uA, but 3.75 uA at ff_hot | five times the other corners at the hot fast corner, as leakage would be, though which devices carry it was not measured. From `make datasheet` (`standby` bench). The search's own cells are not in it, because d_cosim draws no supply current |
 
 ## R8: reset released together with enable
@@ -553,9 +553,19 @@ flip-flops.
 | one `logic` run | 6 s | `time signoff sim signoff/rfid_lna.toml logic`, user time |
 | whole CI run with every row | 127.5 CPU-minutes, 19 min 34 s of wall time on 8 cores | `time bash .ci/run` on a fresh clone of c8ecf87 with an empty HOME, user plus system time |
 | the same, after the model's resonance sweep | 134.7 CPU-minutes, 20 min 31 s of wall time on 8 cores | the same command on c53de01 |
+| one `cal` run at tt, transient ended 275 ns after done | 261 s | `time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time, before the level amplifier and the preamplifier |
+| one `cal` run with both stages | 298 to 330 s over tt, ss_cold, ss_hot and ff_hot | `/usr/bin/time` of the same command, user time, four runs side by side |
+| one `model` run with the drain sweep | 16 to 23 s | `signoff sim signoff/rfid_lna.toml model --corner C`, user time, at each corner |
+| one `make samplers` run at tt | 231 to 247 s | user time, with the preamplifier |
+| `make samplers SEEDS=20` | 5000 s of user time, 26 minutes on 4 jobs | with the level amplifier and the preamplifier |
+| one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot |
+| whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
 
-The extracted `cal` run misses the plan's 4 minutes. The extracted netlists hold every finger as
-a device of its own (93 devices in lna_core and 136 in tank_bank) and 218 wiring capacitors, and
-no other cause was measured. The whole run stays inside the plan's 150 CPU-minutes and the
-specification's 30 minutes of wall time. On a 2-core machine it would take about an hour, inside
-CI's 2 hours.
+Ending the `cal` transients 275 ns after done saved about a quarter of each run, and the level
+amplifier and preamplifier gave some of it back. The whole CI run stays inside the 150
+CPU-minutes of the plan, with 6 to spare, and near the 30 minutes of wall time that the
+specification aims at. The extracted `cal` run misses the plan's 4 minutes. The extracted netlists
+hold every finger as a device of its own (93 devices in lna_core and 136 in tank_bank) and 218
+wiring capacitors, and no other cause was measured. On a 2-core machine of this speed the run
+would take about 75 minutes, inside CI's 2 hours. On a 2-core machine 2.5 times slower per core it
+would not fit, and on 8 such cores it would take about 45 minutes.
