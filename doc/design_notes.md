@@ -143,8 +143,10 @@ better (M1's ss_hot to tt current ratio 0.808 against 0.806).
 ## Rows still missed
 
 Every row of the specification is met at the five corners and ten mismatch seeds, on the
-extracted core, and the model, logic and flow rows are met too. Our `detector_margin` row is
-missed at two crossings, which run outside CI (below), and stands in `signoff/pending`.
+extracted core, and the model, logic and flow rows are met too. Our `detector_margin` row is met
+at every corner and crossing. The decision threshold's sigma over 20 seeds of `make samplers` is
+1.80 mV against the aim of 1.4 mV for the decision chain, after one design of the preamplifier,
+and stands in `signoff/pending` (Decision chain, below).
 
 ## Budgets missed
 
@@ -201,8 +203,10 @@ copy. The edits were not kept.
 
 `make samplers` runs the two track-and-holds and the comparator with the kit's passive corners
 (res and cap high with ss, low with ff), built the same way as signoff builds its corners.
-`make samplers SEEDS=20` gives a decision threshold of -0.15 mV mean and 2.82 mV sigma over
-20 mismatch seeds at tt, so 3 sigma is 8.44 mV.
+Before the level amplifier and the preamplifier, `make samplers SEEDS=20` gave a decision
+threshold of -0.15 mV mean and 2.82 mV sigma over 20 mismatch seeds at tt, so 3 sigma was
+8.44 mV. The table below is from that chain. The section on the decision chain has the figures of
+the present one.
 
 | corner | threshold | pedestal | droop over 1.4 us | comparator noise (estimate from `.noise`) |
 |---|---|---|---|---|
