@@ -188,9 +188,10 @@ def fit(folder):
     parameters = model_fit.input_network(CARRIER, *(run_a[name][carrier] for name in (
         "i(vin)", "v(rfin)", "v(xcore.g1)", "v(ls)", "i(vls)")), i_drain, tau)
 
-    # The feedback from ld can make the gate's fitted shunt negative at some codes (-15 uS at ss_hot).
-    # A negative shunt would let the model's gate run away, so we hold it passive (its conductance at
-    # GATE_FLOOR, which keeps the gate's DC path), and gain_err_db shows what that costs.
+    # The one-code solution can leave the gate's fitted shunt negative (-15 uS at ss_hot), from the
+    # source side rather than the gate. A negative shunt would let the model's gate run away, so we
+    # hold it passive (its conductance at GATE_FLOOR, which keeps the gate's DC path) and print the
+    # clamp, and gain_err_db shows what that costs.
     extra = {"gate_swing": float(abs(v_gs / run_a["v(port)"][carrier]))}
     clamped = model_fit.passive(parameters, {"gg": GATE_FLOOR, "cgp": 0.0})
 

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from meas import pick
+
 
 def cubic(v, i, span=0.1, degree=5):
     """gm1, gm2 and gm3 of i = i0 + gm1 v + gm2 v^2 + gm3 v^3 + ..., v measured from the bias point.
@@ -108,18 +110,17 @@ def worst_gain_error(transistors, model):
 
     Every code of the transistors must have a finite model gain, so a code missed by the model fails.
     """
-    if not transistors:
-        raise ValueError("no transistor gains to compare")
-    worst, worst_code = -1.0, None
-    for code in sorted(transistors):
+    errors = {}
+    for code in transistors:
         if code not in model:
             raise ValueError(f"the model has no gain at code {code}")
-        error = abs(float(model[code]) - float(transistors[code]))
-        if not np.isfinite(error):
-            raise ValueError(f"the gain error at code {code} is {error}")
-        if error > worst:
-            worst, worst_code = error, code
-    return worst, worst_code
+        errors[code] = abs(float(model[code]) - float(transistors[code]))
+        if not np.isfinite(errors[code]):
+            raise ValueError(f"the gain error at code {code} is {errors[code]}")
+    if not errors:
+        raise ValueError("no transistor gains to compare")
+    code, worst = pick.worst(errors, "max")
+    return worst, code
 
 
 def output_coupling(freq, ratio, y_load):
