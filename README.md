@@ -136,7 +136,8 @@ is signed off.
 `signoff/pending` lists what is still open, each with its reason. Every row of the specification
 is met, and `signoff run` of both configurations ends in SIGNOFF PASS. The decision threshold's
 sigma over 20 mismatch seeds of `make samplers` is 1.80 mV with the level amplifier in the bench,
-against an aim of 1.4 mV, and stays listed. Our `detector_margin` row is set at six times that
+against an aim of 1.4 mV, and stays listed. The differential variant that the specification
+announces is not built yet, and is listed too. Our `detector_margin` row is set at six times that
 sigma (10.8 mV) and is met at every corner and crossing.
 
 ## Layout of the repository
