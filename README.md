@@ -36,7 +36,7 @@ signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulate
 capacitance-only extraction, while the detector, the level amplifier, the samplers, the
 preamplifier, the comparator, the multiplexer and the search stay schematic (transistors with
 junction areas and estimated wire loads). The figures below come from that run, in `.ci/run` on a
-fresh clone of commit 955142b, on the five corners of
+fresh clone of commit 955142b (and again of aeb4e8c, with the same figures), on the five corners of
 the specification and ten fixed mismatch seeds at tt. That run ends in SIGNOFF PASS. The datasheet
 gives every figure at each corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks

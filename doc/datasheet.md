@@ -109,7 +109,8 @@ peak_det, level_amp, the track-and-holds, preamp and the comparator are transist
 junction areas and estimated wire loads, and the search runs in ngspice through d_cosim. "Model" means the
 Verilog-A model of lna_core and tank_bank, fitted at that corner to the extracted blocks by the
 same bench. Every figure marked CI comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on
-a fresh clone of commit 955142b (27 min of wall time on 8 cores, 144 CPU-minutes).
+a fresh clone of commit 955142b. The run of aeb4e8c gave the same figures in 22 min of wall time
+on 8 cores (140 CPU-minutes).
 
 The noise figure leaves out M1's gate, contact and source resistance, which a capacitance-only
 extraction does not see. With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads

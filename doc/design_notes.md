@@ -564,10 +564,11 @@ flip-flops.
 | `make samplers SEEDS=20` | 5000 s of user time, 26 minutes on 4 jobs | with the level amplifier and the preamplifier |
 | one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot |
 | whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
+| the same, alone on the machine | 140.3 CPU-minutes, 22 min 5 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of aeb4e8c with an empty HOME, user plus system time, with the same figures as 955142b |
 
 Ending the `cal` transients 275 ns after done saved about a quarter of each run, and the level
 amplifier and preamplifier gave some of it back. The whole CI run stays inside the 150
-CPU-minutes of the plan, with 6 to spare, and near the 30 minutes of wall time that the
+CPU-minutes of the plan, with about 10 to spare, and inside the 30 minutes of wall time that the
 specification aims at. The extracted `cal` run misses the plan's 4 minutes. The extracted netlists
 hold every finger as a device of its own (93 devices in lna_core and 136 in tank_bank) and 218
 wiring capacitors, and no other cause was measured. On a 2-core machine of this speed the run
