@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all layout devices plots cal rf samplers crossings logic logic-check logic-bench flow model iip3-transistors datasheet test meas clean FORCE
+.PHONY: all layout extracted devices plots cal rf samplers crossings logic logic-check logic-bench flow model iip3-transistors datasheet test meas clean FORCE
 
 all: cal
 
@@ -19,6 +19,13 @@ logic:
 # lna_core and tank_bank into build/gds, from the script
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py
+
+# lna_core and tank_bank as Magic extracts them, with each transistor's fingers merged into one
+# device, for the benches of $(CONFIG)
+extracted: layout
+	signoff extract $(CORE) lna_core tank_bank
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice -o build/extracted/merged/lna_core.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/tank_bank.spice -o build/extracted/merged/tank_bank.spice
 
 # one device of each kind, drawn by the same primitives, through DRC and LVS
 devices:
@@ -51,17 +58,17 @@ build/model/rfid_lna.osdi: model/rfid_lna.va
 IIP3_CORNERS := $(or $(CORNER),tt ss_hot)
 iip3-transistors: $(IIP3_CORNERS:%=build/iip3_transistors/%.log)
 
-build/iip3_transistors/%.log: $(STAMP) layout model FORCE
+build/iip3_transistors/%.log: $(STAMP) extracted model FORCE
 	mkdir -p build/iip3_transistors
 	signoff sim benches/model_transistors.toml iip3_transistors --corner $* \
 	    --out build/iip3_transistors/$* > $@ 2>&1 || { cat $@; exit 1; }
 	grep -h "iip3_\|slope\|cpu_minutes" build/iip3_transistors/$*/spec/iip3_transistors/$*/command.log
 
 # whole circuit at typical
-cal: $(STAMP) logic layout model
+cal: $(STAMP) logic extracted model
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 
-rf: $(STAMP) layout model
+rf: $(STAMP) extracted model
 	signoff sim $(CONFIG) rf --corner tt
 
 # CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep,
@@ -70,7 +77,7 @@ samplers: $(STAMP)
 	$(PYTHON) -m benches.samplers_run --corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)) $(if $(SEEDS),--seeds $(SEEDS)) $(if $(SHIFT),--shift $(SHIFT))
 
 # each block's shortest bench at the crossings, outside CI, into build/crossings/summary.md
-crossings: $(STAMP) logic layout model
+crossings: $(STAMP) logic extracted model
 	$(PYTHON) -m benches.crossings
 
 # the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep), then its plots
@@ -81,7 +88,7 @@ DATASHEET_RUNS := standby@tt standby@ss_cold standby@ss_hot standby@ff_cold stan
 datasheet: $(DATASHEET_RUNS:%=build/datasheet/%.log)
 	$(PYTHON) doc/plots.py --run build/signoff/rfid_lna --sweep build/datasheet/sweep@tt/spec/sweep/tt
 
-build/datasheet/%.log: $(STAMP) logic layout model FORCE
+build/datasheet/%.log: $(STAMP) logic extracted model FORCE
 	mkdir -p build/datasheet
 	signoff sim $(DATASHEET) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 	    --out build/datasheet/$* > $@ 2>&1 || { cat $@; exit 1; }
@@ -92,7 +99,7 @@ FORCE:
 meas: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-test: $(STAMP) logic layout model
+test: $(STAMP) logic extracted model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C logic check
 	signoff run $(CORE)

@@ -53,9 +53,14 @@ cpin4 done 0 20f
 + v(xdut.y0) v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.vdet) v(xdut.vhold_a) v(xdut.vhold_b) v(xdut.cmp)
 + v(xdut.strobe) v(xdut.trk_a) v(xdut.trk_b) v(xdut.vamp)
 
-* The run ends 275 ns after done, which is read once the tone and supply current are measured.
+* The run ends 175 ns after done (1.925 us, later by en_delay less 250 ns when en comes after
+* rst_n), which leaves 50 ns of settling and 115 carrier periods for the tone and supply current.
 * A coarser step would tilt the held levels across the codes, so only the length is trimmed.
-.csparam tran_stop={2.2u + en_delay}
+.csparam tran_stop={2.1u + max(0, en_delay - 250n)}
+
+* KLU gives the same figures as the default solver here in about 7% less time. It breaks .noise,
+* which this deck does not run.
+.option klu
 
 .control
 set num_threads=1
