@@ -37,11 +37,13 @@ def write_config(folder):
     return path
 
 
-def stretch_rows():
+def unjudged_rows():
+    """Rows that a crossing does not judge: stretch rows, and rows bound to named corners."""
     names = set()
     for path in (ROOT / CONFIG, corners.LIMITS):
         with open(path, "rb") as handle:
-            names |= {spec["name"] for spec in tomllib.load(handle).get("spec", []) if spec.get("stretch")}
+            names |= {spec["name"] for spec in tomllib.load(handle).get("spec", [])
+                      if spec.get("stretch") or spec.get("corners")}
     return names
 
 
@@ -70,8 +72,8 @@ def run_signoff(config, bench, corner, folder):
     text = result.stdout + result.stderr
     (folder / f"{bench}_{corner}.log").write_text(text)
     figures, rows = figures_from_log(text)
-    stretch = stretch_rows()
-    judged = [row for row in rows if row.split(",", 1)[0] not in stretch]
+    unjudged = unjudged_rows()
+    judged = [row for row in rows if row.split(",", 1)[0] not in unjudged]
     failed = result.returncode != 0 or not figures or any("not measured" in row or "missed" in row for row in judged)
     return figures, rows, failed, text
 
@@ -116,13 +118,14 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(run, jobs))
 
+    unjudged = unjudged_rows()
     lines = ["# Crossings", "",
-             "Each block's shortest bench, once, with lna_core and tank_bank extracted as in signoff/rfid_lna.toml. Made by `make crossings`.", "",
+             "Each block's shortest bench, once, with lna_core and tank_bank extracted as in signoff/rfid_lna.toml. Made by `make crossings`.",
+             f"Stretch rows and rows bound to named corners ({', '.join(sorted(unjudged))}) are printed but not judged here.", "",
              "| crossing | process | vdd | temp | res, cap |", "|---|---|---|---|---|"]
     for corner, (process, vdd, temp, rc) in corners.CROSSINGS.items():
         lines.append(f"| {corner} | {process} | {vdd} V | {temp} C | {rc} |")
     bad = 0
-    stretch = stretch_rows()
     for bench in args.only:
         lines += ["", f"## {bench} ({BENCHES[bench]})", "", "| crossing | result | rows | figures |",
                   "|---|---|---|---|"]
@@ -133,7 +136,7 @@ def main():
             if not shown:
                 shown = (text.strip().splitlines() or ["no output"])[-1]
             met = [row for row in rows if ", met" in row]
-            other = [row for row in rows if ", met" not in row and row.split(",", 1)[0] not in stretch]
+            other = [row for row in rows if ", met" not in row and row.split(",", 1)[0] not in unjudged]
             summary = "; ".join([f"{len(met)} met"] + [row.split(" at ")[0] for row in other]) if rows else ""
             lines.append(f"| {corner} | {'FAIL' if failed else 'pass'} | {summary} | {shown} |")
     lines += ["", f"{bad} of {len(jobs)} runs failed or missed a row." if bad else f"All {len(jobs)} runs passed."]

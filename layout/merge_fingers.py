@@ -3,8 +3,8 @@
 Magic writes every finger as a device of its own. Fingers that share all four nets, the model,
 the length and the finger width become one device with their total width, nf and the sum of
 their diffusion areas and perimeters, so the simulator evaluates one device and draws one
-mismatch sample for the whole area. Wiring capacitors and the other devices pass through as
-they are.
+mismatch sample for the whole area. Devices with every terminal on one net (the drawn dummies)
+are dropped, as LVS drops them. Wiring capacitors and the other devices pass through as they are.
 """
 
 import argparse
@@ -54,6 +54,14 @@ def finger(line):
     return {"name": name, "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3], "model": model, **values}
 
 
+def shorted_device(line):
+    """True for an X line whose nets are all one net."""
+    if not line[:1] in "xX":
+        return False
+    _, nets, _, _ = parse_device(line)
+    return len(nets) > 1 and len(set(nets)) == 1
+
+
 def merge(fingers):
     """Group fingers by nets, model, length and width, with drain and source either way round."""
     groups = {}
@@ -88,21 +96,28 @@ def rewrite(text, source):
     if sum(line.lower().startswith(".subckt") for line in lines) != 1:
         raise ExtractionError("expected exactly one .subckt")
 
-    kept, fingers = [], []
+    ends = None
+    kept, fingers, shorted = [], [], 0
     for line in lines:
         item = finger(line)
         if item:
             fingers.append(item)
+        elif shorted_device(line):
+            shorted += 1
         elif line.lower().startswith(".ends"):
             ends = line
         else:
             kept.append(line)
     if not fingers:
         raise ExtractionError("no transistors")
+    if ends is None:
+        raise ExtractionError("no .ends")
 
-    devices = merge(fingers)
+    devices = merge([item for item in fingers if len({item[net] for net in "dgsb"}) > 1])
+    dummies = merge([item for item in fingers if len({item[net] for net in "dgsb"}) == 1])
+    dropped = shorted + len(dummies)
     header = [f"* {source.name} with each transistor's fingers merged by layout/merge_fingers.py "
-              f"({len(fingers)} fingers into {len(devices)} devices)"]
+              f"({len(fingers)} fingers into {len(devices)} devices, {dropped} shorted dummies dropped)"]
     return "\n".join(header + kept + [device_line(device) for device in devices] + [ends]) + "\n"
 
 
