@@ -7,7 +7,8 @@ from a second reading of the first working circuit, R18 to R26 from the plan for
 the model and the logic's sign-off, R27 to R32 from a review of the signed-off IP, and R33 to R38
 from the plan for the decision chain and the differential variant, with a numerical check of the
 ``cal`` bench. Rows of that last set that belong to work not built yet (R30 to R33, R35 and R37)
-are added with it. The table keeps each fault that was found, how the design now
+are added with it. R39 and R40 come from a review of the decision chain that ran a fresh clone's
+CI on another machine of the same kind. The table keeps each fault that was found, how the design now
 avoids it, and the run or test that shows it.
 
 .. list-table::
@@ -304,3 +305,27 @@ avoids it, and the run or test that shows it.
        A margin within 1 mV of its bound would be checked once at 10 ps. The smallest is 2.0 mV
        above its bound.
      - The design notes (Decision chain).
+   * - R39
+     - The crossing figures came from the chain with the level amplifier alone. With the
+       preamplifier, whose gain falls to about 3.6 at the low end of the crossings and whose
+       follower current sources keep about 0.3 V of headroom at ss, -40 C, 1.7 V, they had not
+       been run.
+     - the centre rows at the crossings
+     - ``make crossings`` ran on the chain with both stages. Every row that holds at every corner
+       is met at the four crossings, and the margins are 12.77 to 28.16 mV against 10.8 mV.
+     - ``make crossings`` on 809e2a0 (design notes, Crossings).
+   * - R40
+     - On a machine about three times slower per core, under load, four of the ten seeds of
+       ``cal`` and all three ``cal_en_late`` runs hit their 20-minute time-outs, and CI took
+       62 minutes and 378 CPU-minutes with SIGNOFF FAIL.
+     - CI does not land on a slower machine
+     - lna_core and tank_bank are simulated with each transistor's fingers merged into one device
+       with nf, the ``cal`` decks use KLU and end 175 ns after done, and every ``cal``-type run has
+       30 minutes. A ``cal`` run at tt costs 0.53 of its earlier CPU time side by side, with the
+       same code, held levels within 0.3 mV and gains within 0.004 dB. At the ss and ff corners
+       the merged devices take the kit's corner shift of the threshold by their total width, so
+       held levels move together by up to 4.4 mV and margins by 0.64 mV at most, with the same
+       codes. A shorter settle phase and device bypass were tried and dropped, because they moved
+       held levels beyond 0.7 mV.
+     - CI on a fresh clone of a77f203: 61.7 CPU-minutes, 10 minutes on 8 cores, and every
+       time-out at least four times its longest run (design notes, CPU time).

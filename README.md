@@ -33,11 +33,12 @@ is then frozen until the next reset.
 
 lna_core and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS (`signoff run
 signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates their
-capacitance-only extraction, while the detector, the level amplifier, the samplers, the
+capacitance-only extraction, with each transistor's fingers merged into one device by `make
+extracted`, while the detector, the level amplifier, the samplers, the
 preamplifier, the comparator, the multiplexer and the search stay schematic (transistors with
 junction areas and estimated wire loads). The figures below come from that run, in `.ci/run` on a
-fresh clone of commit 955142b (and again of aeb4e8c, with the same figures), on the five corners of
-the specification and ten fixed mismatch seeds at tt. That run ends in SIGNOFF PASS. The datasheet
+fresh clone of commit a77f203, on the five corners of the specification and ten fixed mismatch
+seeds at tt. That run ends in SIGNOFF PASS and took 61.7 CPU-minutes (10 minutes on 8 cores). The datasheet
 gives every figure at each corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks
 on the schematic, which signoff's own table calls "met on the schematic" because not every block is
@@ -45,21 +46,21 @@ drawn.
 
 | row | specification | worst | corner | at tt | source |
 |---|---|---|---|---|---|
-| gain, port to mixer input at 920 MHz after calibration | 13 dB or more | 22.35 dB | ss_hot | 23.44 dB | extracted core |
-| noise figure, 50 ohm source (`.noise`) | 3.5 dB or less (stretch 2.5 dB at tt) | 3.01 dB | ss_hot | 1.91 dB | extracted core |
-| S11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.88 dB | ss_hot | -23.29 dB | extracted core |
-| tank centre after calibration | within 3% | 0.51% | ff_hot | 0.24% (code 7) | extracted core |
-| tank centre, ten mismatch seeds | within 3% | 1.17% | tt, sample 7 | | extracted core |
-| tank centre, enable raised after reset release | within 3% (own row) | 0.74% | ss_cold | 0.24% | extracted core |
-| tank centre, board inductor 5% high | within 3% (own row, ss only) | 0.87% | ss_cold | | extracted core |
-| detector margin over six sigma of the decision threshold | 10.8 mV or more (own row) | 18.06 mV | ff_hot | 21.93 mV | extracted core |
-| detector margin at ss_hot | 13.5 mV or more (own row) | 22.78 mV | ss_hot | | extracted core |
+| gain, port to mixer input at 920 MHz after calibration | 13 dB or more | 22.37 dB | ss_hot | 23.44 dB | extracted core |
+| noise figure, 50 ohm source (`.noise`) | 3.5 dB or less (stretch 2.5 dB at tt) | 3.00 dB | ss_hot | 1.92 dB | extracted core |
+| S11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.98 dB | ss_hot | -23.28 dB | extracted core |
+| tank centre after calibration | within 3% | 0.51% | ff_hot | 0.23% (code 7) | extracted core |
+| tank centre, ten mismatch seeds | within 3% | 1.17% | tt, sample 6 | | extracted core |
+| tank centre, enable raised after reset release | within 3% (own row) | 0.75% | ss_cold | 0.23% | extracted core |
+| tank centre, board inductor 5% high | within 3% (own row, ss only) | 0.88% | ss_cold | | extracted core |
+| detector margin over six sigma of the decision threshold | 10.8 mV or more (own row) | 17.96 mV | ff_hot | 21.87 mV | extracted core |
+| detector margin at ss_hot | 13.5 mV or more (own row) | 22.96 mV | ss_hot | | extracted core |
 | calibration done after reset release | 2 us or less | 1.625 us | every corner | 1.625 us | extracted core |
 | supply current after done | 4.4 mA or less at tt | | | 3.27 mA | extracted core |
-| tone gain of the whole circuit after done | 13 dB or more | 22.29 dB | ss_hot | 23.43 dB | extracted core |
-| Edwards-Sinsky mu, 0.1 to 5 GHz, all codes | 1 or more | 1.001 | tt | 1.001 | extracted core |
-| IIP3 at 920 MHz | -12 dBm or more (stretch -8 dBm) | -5.16 dBm | ss_hot | -2.21 dBm | model |
-| model against transistors, 920 MHz gain, worst of all 16 codes | 0.5 dB or less | 0.241 dB | ss_cold | 0.211 dB | model and extracted core |
+| tone gain of the whole circuit after done | 13 dB or more | 22.31 dB | ss_hot | 23.43 dB | extracted core |
+| Edwards-Sinsky mu, 0.1 to 5 GHz, all codes | 1 or more | 1.001 | ss_cold and ss_hot | 1.002 | extracted core |
+| IIP3 at 920 MHz | -12 dBm or more (stretch -8 dBm) | -5.14 dBm | ss_hot | -2.21 dBm | model |
+| model against transistors, 920 MHz gain, worst of all 16 codes | 0.5 dB or less | 0.242 dB | ss_cold | 0.210 dB | model and extracted core |
 | failed checks of the search's testbench | none | 0 of 1945 | | | RTL in Icarus |
 | outputs unknown after reset | none | 0 | | | synthesised netlist in Icarus |
 | routed search: DRC and antenna violations | none | 0 | | | stock OpenROAD flow |
@@ -83,8 +84,19 @@ best code. `level_amp` amplifies the detector's level against the detector's own
 by 1.3 to 1.9 ahead of both holds, and `preamp` (source followers on the holds and a gain of about
 5) sits ahead of the StrongARM, so the strobe no longer kicks the holds. Nine of CI's ten seeds at
 tt now lock the code nearest the carrier and the tenth its neighbour, where five of them missed it
-before. The model's IIP3 agrees with the transistors' own two-tone runs within 0.03 dB at tt and
-0.24 dB at ss_hot (`make iip3-transistors`).
+before. `make crossings` on the chain with both stages (commit 809e2a0) meets every row that holds
+at every corner at the four crossings of the specification's ranges, with detector margins of
+12.77 to 28.16 mV. The model's IIP3 lies within 0.03 dB of the transistors' own two-tone runs at
+tt and 0.22 dB at ss_hot (`make iip3-transistors`, last run before the fingers were merged).
+
+A `cal` run at tt costs about 3 CPU-minutes (183 s against 346 s before, measured side by side)
+with the same figures. At the ss and ff corners the held levels moved together by up to 4.4 mV
+and the margins by 0.64 mV at most, with the same codes, because the kit scales its corner shift
+of the threshold by the instance's width (design notes, The merged extraction). Magic's extraction holds every finger as a transistor of its own, so `make
+extracted` merges each transistor's fingers into one device with nf, which keeps one mismatch
+draw for its whole area. The `cal` decks also use KLU and end 175 ns after done. Every `cal`-type
+run has a 30-minute time-out, about ten times its wall time in CI on this machine, so that a
+machine three times slower and busy still finishes.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the
 checks catch a designer's slip:
@@ -109,6 +121,7 @@ The layouts, made from the GDS by `make plots`:
 | `make` | builds the search for d_cosim and the layout, then runs the whole circuit (`cal` bench) at tt, printing the found code, done time, centre error, gain, supply current and each code's held level |
 | `make test` | everything that CI runs: the pytest tests of the measurements, the search's testbench in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rfid_lna.toml` |
 | `make layout` | draws lna_core and tank_bank into build/gds |
+| `make extracted` | extracts both (`signoff extract`) and merges each transistor's fingers into one device, into build/extracted/merged, for every bench of `signoff/rfid_lna.toml` |
 | `make devices` | draws one device of each kind with the same script and runs DRC and LVS on them |
 | `make plots` | renders the layouts into doc/ |
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
@@ -149,7 +162,7 @@ sigma (10.8 mV) and is met at every corner and crossing.
 | benches/ | the ngspice decks and their post scripts |
 | meas/ | Python measurements on ngspice raw files (S-parameters, noise figure, tank centre, worst-code pick, the model's fit and two-tone intercept) |
 | model/ | the Verilog-A model of lna_core and tank_bank |
-| layout/ | `draw_core.py`, which draws lna_core and tank_bank, the device test cells and the plot script |
+| layout/ | `draw_core.py`, which draws lna_core and tank_bank, the device test cells, `merge_fingers.py` for the merged extraction, and the plot script |
 | signoff/ | the configurations (`rfid_lna.toml` for every row, `core.toml` for the drawn blocks), the copy of the locked limits and the list of open items |
 | tests/ | pytest tests, `cases/` with the decks that they run, and `faults/` with the planted faults |
 | doc/ | the datasheet, design review, design notes, the plots and their script |

@@ -84,33 +84,33 @@ resistor and capacitor corners, the fast ones the low.
 
 | figure | specification | tt | worst | at | source | run |
 |---|---|---|---|---|---|---|
-| gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.44 dB | 22.35 dB | ss_hot | extraction | CI, `cal` |
-| tone gain of the whole circuit after done | at least 13 dB | 23.43 dB | 22.29 dB | ss_hot | extraction | CI, `cal` |
-| noise figure, 50 ohm source | at most 3.5 dB (stretch 2.5 dB at tt) | 1.91 dB | 3.01 dB | ss_hot | extraction | CI, `rf` |
-| S11, 910 to 930 MHz, all 16 codes | at most -10 dB | -23.29 dB | -11.88 dB | ss_hot | extraction | CI, `rf` |
-| Edwards-Sinsky mu, 0.1 to 5 GHz, all 16 codes | at least 1 | 1.001 | 1.001 | tt | extraction | CI, `rf` |
-| tank centre after calibration | within 3% | 0.24% (code 7) | 0.51% | ff_hot | extraction | CI, `cal` |
-| tank centre, ten fixed mismatch seeds, offsets untrimmed | within 3% | | 1.17% | tt, seed 7 | extraction | CI, `cal` |
+| gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.44 dB | 22.37 dB | ss_hot | extraction | CI, `cal` |
+| tone gain of the whole circuit after done | at least 13 dB | 23.43 dB | 22.31 dB | ss_hot | extraction | CI, `cal` |
+| noise figure, 50 ohm source | at most 3.5 dB (stretch 2.5 dB at tt) | 1.92 dB | 3.00 dB | ss_hot | extraction | CI, `rf` |
+| S11, 910 to 930 MHz, all 16 codes | at most -10 dB | -23.28 dB | -11.98 dB | ss_hot | extraction | CI, `rf` |
+| Edwards-Sinsky mu, 0.1 to 5 GHz, all 16 codes | at least 1 | 1.002 | 1.001 | ss_cold | extraction | CI, `rf` |
+| tank centre after calibration | within 3% | 0.23% (code 7) | 0.51% | ff_hot | extraction | CI, `cal` |
+| tank centre, ten fixed mismatch seeds, offsets untrimmed | within 3% | | 1.17% | tt, seed 6 | extraction | CI, `cal` |
 | calibration done after reset release, 100 MHz clock | at most 2 us | 1.6252 us | 1.6253 us | ss_cold | extraction | CI, `cal` |
 | supply current after done | at most 4.4 mA at tt | 3.27 mA | | | extraction | CI, `cal` |
-| IIP3 | at least -12 dBm (stretch -8 dBm) | -2.21 dBm | -5.16 dBm | ss_hot | model | CI, `model` |
-| model against transistors, 920 MHz gain, worst of all 16 codes | at most 0.5 dB | 0.211 dB | 0.241 dB | ss_cold | model and extraction | CI, `model` |
-| tank centre, en raised 300 ns after reset release (own row) | within 3% | 0.24% | 0.74% | ss_cold | extraction | CI, `cal_en_late` |
-| tank centre, Ld 5% high (own row, ss corners) | within 3% | | 0.87% | ss_cold | extraction | CI, `cal_ld_high` |
-| detector margin over six sigma of the decision threshold (own row) | at least 10.8 mV | 21.93 mV | 18.06 mV | ff_hot | extraction | CI, `cal` |
-| detector margin at ss_hot (own row) | at least 13.5 mV | | 22.78 mV | ss_hot | extraction | CI, `cal` |
+| IIP3 | at least -12 dBm (stretch -8 dBm) | -2.21 dBm | -5.14 dBm | ss_hot | model | CI, `model` |
+| model against transistors, 920 MHz gain, worst of all 16 codes | at most 0.5 dB | 0.210 dB | 0.242 dB | ss_cold | model and extraction | CI, `model` |
+| tank centre, en raised 300 ns after reset release (own row) | within 3% | 0.23% | 0.75% | ss_cold | extraction | CI, `cal_en_late` |
+| tank centre, Ld 5% high (own row, ss corners) | within 3% | | 0.88% | ss_cold | extraction | CI, `cal_ld_high` |
+| detector margin over six sigma of the decision threshold (own row) | at least 10.8 mV | 21.87 mV | 17.96 mV | ff_hot | extraction | CI, `cal` |
+| detector margin at ss_hot (own row) | at least 13.5 mV | | 22.96 mV | ss_hot | extraction | CI, `cal` |
 
 Every row is met at each of its corners. "Own row" marks a row that the project added to the
 specification's list to guard a case found in the design review.
 
 The source column says where each figure comes from. "Extraction" means that lna_core and
-tank_bank are simulated as their capacitance-only extraction from the layout, while code_mux,
+tank_bank are simulated as their capacitance-only extraction from the layout, with each
+transistor's fingers merged into one device of nf fingers, while code_mux,
 peak_det, level_amp, the track-and-holds, preamp and the comparator are transistor schematics with
 junction areas and estimated wire loads, and the search runs in ngspice through d_cosim. "Model" means the
 Verilog-A model of lna_core and tank_bank, fitted at that corner to the extracted blocks by the
 same bench. Every figure marked CI comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on
-a fresh clone of commit 955142b. The run of aeb4e8c gave the same figures in 22 min of wall time
-on 8 cores (140 CPU-minutes).
+a fresh clone of commit a77f203, which took 10 min of wall time on 8 cores (61.7 CPU-minutes).
 
 The noise figure leaves out M1's gate, contact and source resistance, which a capacitance-only
 extraction does not see. With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads
@@ -131,11 +131,11 @@ within 1 +- 0.05 and 3 +- 0.15.
 
 | corner | best code | largest gain error, all codes (at code) | error at best code | IIP3 | P1dB | clamped parameters |
 |---|---|---|---|---|---|---|
-| tt | 7 | 0.211 dB (12) | 0.004 dB | -2.21 dBm | -12.2 dBm | none |
-| ss_cold | 2 | 0.241 dB (8) | 0.004 dB | -3.14 dBm | -13.2 dBm | none |
-| ss_hot | 2 | 0.177 dB (8) | 0.045 dB | -5.16 dBm | -14.8 dBm | gate shunt fitted at -14.5 uS, 1 uS used |
-| ff_cold | 14 | 0.204 dB (0) | 0.002 dB | 0.21 dBm | -10.2 dBm | none |
-| ff_hot | 13 | 0.198 dB (0) | 0.002 dB | -1.58 dBm | -11.7 dBm | none |
+| tt | 7 | 0.210 dB (12) | 0.003 dB | -2.21 dBm | -12.2 dBm | none |
+| ss_cold | 2 | 0.242 dB (8) | 0.004 dB | -3.09 dBm | -13.1 dBm | none |
+| ss_hot | 2 | 0.185 dB (8) | 0.038 dB | -5.14 dBm | -14.8 dBm | gate shunt fitted at -11.7 uS, 1 uS used |
+| ff_cold | 14 | 0.202 dB (0) | 0.002 dB | 0.10 dBm | -10.4 dBm | none |
+| ff_hot | 13 | 0.196 dB (0) | 0.002 dB | -1.63 dBm | -11.8 dBm | none |
 
 The gain errors compare the `model` bench's small-signal AC at 920 MHz without the detector on
 `ld`, so its best code can differ from the `cal` run's. P1dB comes from a single tone into the model.
@@ -152,13 +152,13 @@ The model is fitted at the best code, so its gain there agrees almost exactly, a
 judged on the worst of all 16 codes. M1's drain sits near the edge of saturation, so the swing at
 `ld` reaches it through the cascode. The model carries that as drain terms fitted from a joint
 sweep of the gate and `ld`, beside gm2 and gm3. The transistors' own two-tone runs (`make
-iip3-transistors`, tones at -40, -35 and -30 dBm, 2 us records, at the best code) agree with the
-model:
+iip3-transistors`, tones at -40, -35 and -30 dBm, 2 us records, at the best code, last run before
+the fingers were merged) agree with the model:
 
 | corner | transistors | model | model less transistors |
 |---|---|---|---|
 | tt, code 7 | -2.24 dBm | -2.21 dBm | +0.03 dB |
-| ss_hot, code 2 | -4.92 dBm | -5.16 dBm | -0.24 dB |
+| ss_hot, code 2 | -4.92 dBm | -5.14 dBm | -0.22 dB |
 
 ## Calibration
 
@@ -176,11 +176,11 @@ whose loss sits in series with its inductor or capacitors rather than across it:
 
 | corner | found code | tank centre | peak of abs(Z) | centre error | detector margin | highest held level |
 |---|---|---|---|---|---|---|
-| tt | 7 | 922.17 MHz | 930.82 MHz | 0.24% | 21.93 mV | 0.450 V |
-| ss_cold | 2 | 923.28 MHz | 932.12 MHz | 0.36% | 24.78 mV | 0.392 V |
-| ss_hot | 2 | 923.52 MHz | 932.39 MHz | 0.38% | 22.78 mV | 0.356 V |
-| ff_cold | 13 | 924.47 MHz | 933.03 MHz | 0.49% | 40.44 mV | 0.533 V |
-| ff_hot | 13 | 924.67 MHz | 933.18 MHz | 0.51% | 18.06 mV | 0.460 V |
+| tt | 7 | 922.16 MHz | 930.81 MHz | 0.23% | 21.87 mV | 0.450 V |
+| ss_cold | 2 | 923.25 MHz | 932.08 MHz | 0.35% | 25.42 mV | 0.396 V |
+| ss_hot | 2 | 923.49 MHz | 932.36 MHz | 0.38% | 22.96 mV | 0.358 V |
+| ff_cold | 13 | 924.48 MHz | 933.04 MHz | 0.49% | 40.32 mV | 0.530 V |
+| ff_hot | 13 | 924.68 MHz | 933.19 MHz | 0.51% | 17.96 mV | 0.459 V |
 
 These come from CI's `cal` runs. The peak of abs(Z) lies 0.92 to 0.96% above the centre. At the ff
 corners codes 13 and 14 are held within 0.1 mV of each other, because the carrier lies between
@@ -190,9 +190,9 @@ The detector margin is the held level of the found code over the highest level o
 more than 3% from the carrier. It must exceed six times the sigma of the decision threshold
 (1.80 mV over 20 mismatch seeds of `make samplers` at tt), so 10.8 mV, so that an untrimmed offset
 cannot pick a far code. The held levels carry about 0.7 mV of numerical error from the
-transient's 20 ps step. At the four crossings of the specification's ranges the margin is 12.8 to
-28.7 mV, and the highest held level at the ss, -40 C, 1.7 V crossing with passives low is 0.408 V
-(one `cal` run at each, before the preamplifier was added). The level amplifier and preamplifier
+transient's 20 ps step. At the four crossings of the specification's ranges the margin is 12.77 to
+28.16 mV, and the highest held level at the ss, -40 C, 1.7 V crossing with passives low is 0.410 V
+(`make crossings` on commit 809e2a0, one `cal` run at each). The level amplifier and preamplifier
 run only during the search (0.93 and 0.39 mA at tt) and are off after done.
 
 Each corner keeps at least one spare code at both ends of the range:
@@ -200,9 +200,9 @@ Each corner keeps at least one spare code at both ends of the range:
 | corner | lowest centre (code 15) | highest centre (code 0) | largest step |
 |---|---|---|---|
 | tt | 858.5 MHz | 995.3 MHz | 1.25% |
-| ss_cold | 811.0 MHz | 946.7 MHz | 1.29% |
+| ss_cold | 811.0 MHz | 946.6 MHz | 1.29% |
 | ss_hot | 811.2 MHz | 946.9 MHz | 1.29% |
-| ff_cold | 911.0 MHz | 1048.3 MHz | 1.20% |
+| ff_cold | 911.0 MHz | 1048.4 MHz | 1.20% |
 | ff_hot | 911.2 MHz | 1048.8 MHz | 1.20% |
 
 These come from CI's `rf` runs, with the bank code set by pins. At the ff corners the search finds
@@ -213,8 +213,8 @@ code 14 and code 15 is the spare below the carrier.
 | condition | supply current | source and run |
 |---|---|---|
 | after done, tt | 3.27 mA | extraction, CI (`cal`) |
-| after done, ss_cold and ss_hot | 2.47 and 2.58 mA | extraction, CI (`cal`) |
-| after done, ff_cold and ff_hot | 4.15 and 4.23 mA | extraction, CI (`cal`) |
+| after done, ss_cold and ss_hot | 2.54 and 2.63 mA | extraction, CI (`cal`) |
+| after done, ff_cold and ff_hot | 4.07 and 4.16 mA | extraction, CI (`cal`) |
 | en low, tt | 0.69 uA | extraction, `make datasheet` (`standby`) |
 | en low, ss_cold and ss_hot | 0.61 and 0.68 uA | extraction, `make datasheet` (`standby`) |
 | en low, ff_cold | 0.68 uA | extraction, `make datasheet` (`standby`) |

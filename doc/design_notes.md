@@ -3,7 +3,9 @@
 These notes keep what went wrong on the way to the working circuit and its layout, why, and what
 we changed. Figures name the run that made them. Runs before the layout section are on the
 schematic. Since lna_core and tank_bank were drawn, `signoff/rfid_lna.toml` simulates their
-capacitance-only extraction in every bench, and the other blocks stay schematic.
+capacitance-only extraction in every bench, and the other blocks stay schematic. Since commit
+809e2a0 that extraction has each transistor's fingers merged into one device (The merged
+extraction, below).
 
 ## Design failures
 
@@ -133,6 +135,62 @@ noise figure of 3.15 dB against 3.01 dB without them, and S11 of -11.4 dB. This 
 estimate. The margin to the specification's 3.5 dB stays above 0.2 dB, so M1's current was not
 raised.
 
+### The merged extraction
+
+Magic writes every finger as a transistor of its own, so the extracted lna_core held 77
+transistors and tank_bank 76, against 11 and 20 on the schematic. The simulator evaluates each
+one at every Newton iteration, and loading the matrix, nearly all of it transistor evaluation,
+took 70% of a `cal` run (125 of 180 s in ngspice's `rusage` at tt).
+`make extracted` takes Magic's netlist from `signoff extract` and runs `layout/merge_fingers.py`
+on it, which joins the fingers that share all four nets, the model, the length and the finger
+width into one device with nf, the total width and the summed diffusion areas and perimeters. A
+finger drawn the other way round has its drain and source areas swapped as it is added. The
+wiring capacitors stay as Magic wrote them, and the shorted dummies (a two-finger transistor in
+lna_core and the 20 MIM units of the bank's ring) are dropped, as LVS drops them. signoff signs off on this
+netlist through the `extracted` key, after it matches the schematic and holds all of Magic's
+capacitance.
+
+We merge into nf rather than m, because copies made with m share one mismatch draw, which
+would overstate a wide device's mismatch by the square root of its fingers. With nf each
+device gets one draw for its whole area, as the schematic does.
+
+The merged devices agree with their fingers exactly at tt but not at the ss and ff corners. The
+kit scales each corner's threshold shift by factors in w and l, and w is the instance's width,
+which is the total width of a merged device (and of a schematic device with nf) but one finger's
+width in Magic's netlist. For M1's 2 um fingers the formula gives about 27 mV of shift at ss
+drawn finger by finger, and 21 mV merged. A DC run of M1 alone at -40 C outside CI showed the
+merged device's drain current at a gate voltage of 0.62 V 23% above that of 40 single fingers at
+ss, 17% below at ff, and equal at tt. The merged extraction therefore follows the schematic's
+convention, and the finger-by-finger extraction gave the wide devices more of the corner shift.
+The kit does not say which is meant. `cal` at the other four corners on both, with the `cal`
+decks of each commit:
+
+| corner | found code | margin, fingers | margin, merged | held levels, merged less fingers | gain, fingers and merged | supply current after done, fingers and merged |
+|---|---|---|---|---|---|---|
+| ss_cold | 2 both | 24.78 mV | 25.42 mV | +1.5 to +4.4 mV | 22.994 and 23.015 dB | 2.474 and 2.539 mA |
+| ss_hot | 2 both | 22.78 mV | 22.96 mV | +0.6 to +1.7 mV | 22.349 and 22.369 dB | 2.577 and 2.632 mA |
+| ff_cold | 13 both | 40.44 mV | 40.32 mV | -1.4 to -2.4 mV | 23.558 and 23.551 dB | 4.145 and 4.065 mA |
+| ff_hot | 13 both | 18.06 mV | 17.96 mV | -0.9 to -1.7 mV | 23.262 and 23.254 dB | 4.228 and 4.158 mA |
+
+The fingers' runs are `signoff sim signoff/rfid_lna.toml cal --corner C --samples 0` on 78959cd
+and the merged ones CI's run of a77f203. The held levels move nearly together (by 0.8 to 2.9 mV
+from the first code to the last), so the margins move by 0.64 mV at most, the codes and centres
+stay, and the gains move by 0.021 dB at most. The supply current after done, a row at tt only,
+moves by 2 to 3% at these corners with M1's current.
+
+| figure, `cal` at tt | fingers | merged |
+|---|---|---|
+| found code | 7 | 7 |
+| detector margin | 21.928 mV | 21.871 mV |
+| largest difference of a held level | | 0.3 mV |
+| gain, AC | 23.438 dB | 23.435 dB |
+| tone gain | 23.432 dB | 23.428 dB |
+| CPU time | 291 s | 193 s |
+
+Both runs are `signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, the first on
+78959cd and the second with the merged extraction alone, before KLU and the shorter run (CPU
+time, below), each alone on the machine.
+
 ### M3 finger width
 
 M3 keeps its two fingers of 1.525 um. The mirror ratio is set by the drain voltages (M1 at
@@ -161,7 +219,6 @@ Some budgets of the plan are missed, though the rows that they serve are met:
 | comparator offset | sigma 0.7 mV | sigma 1.80 mV, 20 seeds | threshold including the level amplifier, pedestal and kickback mismatch and the preamplifier (Decision chain). It was 2.82 mV before the preamplifier |
 | comparator noise | not budgeted | 0.34 mV rms at tt | estimate from `.noise` of the preamplifier and the linearised latch, referred to the input. It was 0.24 mV before the preamplifier, by another method |
 | bank step | 1.2% | 1.29% at ss_hot | the fixed part was trimmed down on the extracted core, so each unit is a larger share of the tank |
-| CPU time of one `cal` run | 4 minutes | 5.1 minutes at tt | extracted core and bank and the decision chain's stages (below) |
 | supply current with en low | below 1 uA | 0.61 to 0.69 uA, but 3.75 uA at ff_hot | five times the other corners at the hot fast corner, as leakage would be, though which devices carry it was not measured. From `make datasheet` (`standby` bench). The search's own cells are not in it, because d_cosim draws no supply current |
 
 ## R8: reset released together with enable
@@ -339,25 +396,28 @@ At ff_hot codes 13 and 14 are held at 0.4602 V both, because the carrier lies be
 centres (0.51% and -0.30%), and the search kept the first. The supply current after done and the
 done time did not move (3.27 mA and 1.6252 us at tt).
 
-At the crossings the `cal` runs were made with the level amplifier before the preamplifier was
-added (`signoff sim` on the configuration that `make crossings` writes, one run at each):
+At the crossings, `make crossings` ran the whole chain with both stages on commit 809e2a0 (merged
+extraction, below). The middle column is the chain before either stage, and the next the level
+amplifier alone, each from one `signoff sim` run on the configuration that `make crossings`
+writes:
 
-| crossing | found code | margin, before | margin | highest held level |
-|---|---|---|---|---|
-| ss, -40 C, 1.7 V, res and cap low | 13 (0.49%) | 16.58 mV | 28.70 mV | 0.408 V |
-| ff, 85 C, 1.7 V, res and cap low | 13 (0.52%) | 8.50 mV | 14.33 mV | 0.367 V |
-| ff, 85 C, 1.7 V, res and cap high | 2 (0.51%) | 8.02 mV | 12.78 mV | 0.354 V |
-| ss, 85 C, 1.7 V, res and cap low | 13 (0.52%) | 12.8 mV | 23.02 mV | 0.355 V |
+| crossing | found code | margin, no stage | margin, level amplifier | margin, both stages | highest held level |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.7 V, res and cap low | 13 (0.49%) | 16.58 mV | 28.70 mV | 28.16 mV | 0.410 V |
+| ff, 85 C, 1.7 V, res and cap low | 13 (0.52%) | 8.50 mV | 14.33 mV | 14.34 mV | 0.365 V |
+| ff, 85 C, 1.7 V, res and cap high | 2 (0.51%) | 8.02 mV | 12.78 mV | 12.77 mV | 0.351 V |
+| ss, 85 C, 1.7 V, res and cap low | 13 (0.52%) | 12.8 mV | 23.02 mV | 22.71 mV | 0.356 V |
 
-The highest held level at the ss, -40 C crossing with passives low is 0.408 V, so even the old
-65 mV kick would stay under the 0.5 V where the StrongARM's PMOS pair starts to stall at ss_cold.
-Adding the preamplifier moved the margins at the corners by 0.33 mV at most (22.26 to 21.93 mV
-at tt, 22.72 to 22.78 mV at ss_hot), so these figures stand for the crossings within about that.
-`make crossings` was not run again on the merged chain.
+The preamplifier's gain falls to about 3.6 at the low end of the crossings, and the review
+estimated about 0.3 V of headroom for its follower current sources at the ss, -40 C crossing
+(R39), yet the search
+locks the same codes there and every margin stays within 0.6 mV of the level amplifier's
+alone. The highest held level, 0.410 V at the ss, -40 C crossing with passives low, is well
+under the 0.5 V where the StrongARM's PMOS pair starts to stall at ss_cold.
 
 The held levels carry numerical error from the 20 ps step of the transient. Against a 10 ps run
 of the old deck they read up to 0.7 to 0.8 mV off, tilted across the codes, so every margin here
-carries about 0.7 mV of it. The smallest margin, 12.78 mV, is 2.0 mV above its 10.8 mV bound, so no
+carries about 0.7 mV of it. The smallest margin, 12.77 mV, is 2.0 mV above its 10.8 mV bound, so no
 10 ps check was needed.
 
 ### Mismatch seeds
@@ -365,25 +425,31 @@ carries about 0.7 mV of it. The smallest margin, 12.78 mV, is 2.0 mV above its 1
 The ten fixed seeds of CI's `cal` run at tt, with the code that each locks and the code whose
 centre lies nearest the carrier:
 
-| seed | nearest code | before: locked code | before: centre error | after: locked code | after: centre error |
-|---|---|---|---|---|---|
-| 1 | 7 | 8 | 0.89% | 7 | 0.24% |
-| 2 | 7 | 5 | 2.20% | 7 | 0.23% |
-| 3 | 7 | 6 | 1.17% | 7 | 0.24% |
-| 4 | 7 | 7 | 0.24% | 7 | 0.24% |
-| 5 | 7 | 6 | 1.16% | 7 | 0.23% |
-| 6 | 7 | 7 | 0.24% | 7 | 0.24% |
-| 7 | 7 | 7 | 0.24% | 6 | 1.17% |
-| 8 | 7 | 6 | 1.17% | 7 | 0.24% |
-| 9 | 7 | 7 | 0.24% | 7 | 0.24% |
-| 10 | 7 | 7 | 0.24% | 7 | 0.24% |
+| seed | nearest code | before: locked code | before: centre error | after: locked code | after: centre error | merged extraction: locked code | merged extraction: centre error |
+|---|---|---|---|---|---|---|---|
+| 1 | 7 | 8 | 0.89% | 7 | 0.24% | 7 | 0.24% |
+| 2 | 7 | 5 | 2.20% | 7 | 0.23% | 7 | 0.25% |
+| 3 | 7 | 6 | 1.17% | 7 | 0.24% | 7 | 0.23% |
+| 4 | 7 | 7 | 0.24% | 7 | 0.24% | 7 | 0.23% |
+| 5 | 7 | 6 | 1.16% | 7 | 0.23% | 7 | 0.24% |
+| 6 | 7 | 7 | 0.24% | 7 | 0.24% | 6 | 1.17% |
+| 7 | 7 | 7 | 0.24% | 6 | 1.17% | 7 | 0.23% |
+| 8 | 7 | 6 | 1.17% | 7 | 0.24% | 7 | 0.23% |
+| 9 | 7 | 7 | 0.24% | 7 | 0.24% | 7 | 0.23% |
+| 10 | 7 | 7 | 0.24% | 7 | 0.24% | 7 | 0.24% |
 
 Before is the `cal` bench with the detector feeding the holds directly and no preamplifier
 (`signoff sim signoff/rfid_lna.toml cal --corner tt`, transient ended 275 ns after done). After is
-CI's run of the merged chain on a fresh clone. Nine seeds now lock the nearest code, and seed 7
-locks its neighbour, code 6, 1.17% off, with code 7 held 2.4 mV higher. That is 1.3 sigma of the
-new threshold, so a neighbour still loses now and then. A far code no longer wins, because its
+CI's run of the merged chain on a fresh clone. Nine seeds then locked the nearest code, and seed 7
+locked its neighbour, code 6, 1.17% off, with code 7 held 2.4 mV higher. That is 1.3 sigma of the
+threshold, so a neighbour still loses now and then. A far code no longer wins, because its
 margin (19.7 mV at the least) is about eleven times the sigma.
+
+The last two columns are CI's run of a77f203, with each transistor's fingers merged into one
+device. A merged device takes one mismatch draw for its area where its fingers took one each,
+and every draw after it in the netlist moves, so a seed number names another sample than before.
+The statistics stay. Nine seeds lock code 7 and seed 6 locks code 6 (1.17%), with code 7 held
+2.5 mV higher, and the least margin over a far code is 19.47 mV.
 
 ### Failures met in the decision chain
 
@@ -417,20 +483,25 @@ calibrates at every corner.
 
 `make crossings` runs each block's shortest bench once at the four crossings that the
 specification's ranges allow, with lna_core and tank_bank extracted, and writes
-build/crossings/summary.md. It is not part of CI.
+build/crossings/summary.md. It is not part of CI. Rows that hold at every corner are judged
+there, while stretch rows and rows bound to named corners (such as the 13.5 mV margin at ss_hot
+and the supply current at tt) are printed only. The last run was on commit 809e2a0, the chain
+with the level amplifier and the preamplifier and the merged extraction, and took 34
+CPU-minutes (14 minutes on 3 jobs).
 
 | crossing | rf | samplers | cal |
 |---|---|---|---|
-| ss, -40 C, 1.7 V, res and cap low | S11 -13.4 dB, NF 1.42 dB, mu 1.002 | threshold -0.14 mV, decision 0.48 ns | code 13, 0.49%, margin 16.6 mV |
-| ff, 85 C, 1.7 V, res and cap low | S11 -13.7 dB, NF 2.04 dB, mu 1.002 | threshold -0.32 mV | code 14, 0.28%, margin 8.50 mV (missed) |
-| ff, 85 C, 1.7 V, res and cap high | S11 -13.7 dB, NF 2.67 dB, mu 1.001 | threshold -0.37 mV | code 2, 0.51%, margin 8.02 mV (missed) |
-| ss, 85 C, 1.7 V, res and cap low | S11 -13.1 dB, NF 2.35 dB, mu 1.001 | threshold -0.33 mV | code 14, 0.28%, margin 12.8 mV |
+| ss, -40 C, 1.7 V, res and cap low | S11 -13.3 dB, NF 1.42 dB, mu 1.002 | threshold 0.28 mV, decision 0.60 ns | code 13, 0.49%, margin 28.2 mV |
+| ff, 85 C, 1.7 V, res and cap low | S11 -13.8 dB, NF 2.06 dB, mu 1.002 | threshold 0.03 mV, decision 0.41 ns | code 13, 0.52%, margin 14.3 mV |
+| ff, 85 C, 1.7 V, res and cap high | S11 -13.6 dB, NF 2.70 dB, mu 1.001 | threshold 0.02 mV, decision 0.47 ns | code 2, 0.51%, margin 12.8 mV |
+| ss, 85 C, 1.7 V, res and cap low | S11 -13.1 dB, NF 2.35 dB, mu 1.002 | threshold 0.03 mV, decision 0.48 ns | code 13, 0.52%, margin 22.7 mV |
 
-This table is from the chain before the level amplifier and the preamplifier. Every locked row was
-met at every crossing, but the detector margin missed its 8.5 mV bound at the two ff crossings on
-1.7 V, where a far code lands at 3.01 to 3.04% with its level 8.0 to 8.5 mV below the best. With
-the level amplifier they read 14.33 and 12.78 mV (Decision chain, above), and the item left the
-pending list. The cap-low crossings use code 14, which keeps one spare code at the top end.
+Every row that holds at every corner is met at every crossing, `detector_margin` (10.8 mV)
+included. Before the level amplifier and the preamplifier the margin missed its then 8.5 mV
+bound at the two ff crossings on 1.7 V (8.50 and 8.02 mV), where a far code lands at 3.01 to
+3.04% with its level just below the best. At the cap-low crossings code 14 lies nearest the
+carrier and is held 0.1 to 0.3 mV above code 13, inside the threshold's spread, so the search
+keeps code 13 (0.49 to 0.52%), and codes 14 and 15 stay spare.
 
 ## Model
 
@@ -565,12 +636,73 @@ flip-flops.
 | one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot |
 | whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
 | the same, alone on the machine | 140.3 CPU-minutes, 22 min 5 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of aeb4e8c with an empty HOME, user plus system time, with the same figures as 955142b |
+| one `cal` run at tt, merged extraction, KLU, ended 175 ns after done | 181 s alone, 183 s beside 78959cd's 346 s | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time (Cheaper calibration runs, below) |
+| one `cal_en_late` run at tt, the same | 199 s beside 78959cd's 413 s | the same command |
+| whole CI run after the cheaper `cal` runs | 61.7 CPU-minutes, 10 min 0 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of a77f203 with an empty HOME, user plus system time |
 
 Ending the `cal` transients 275 ns after done saved about a quarter of each run, and the level
-amplifier and preamplifier gave some of it back. The whole CI run stays inside the 150
-CPU-minutes of the plan, with about 10 to spare, and inside the 30 minutes of wall time that the
-specification aims at. The extracted `cal` run misses the plan's 4 minutes. The extracted netlists
-hold every finger as a device of its own (93 devices in lna_core and 136 in tank_bank) and 218
-wiring capacitors, and no other cause was measured. On a 2-core machine of this speed the run
-would take about 75 minutes, inside CI's 2 hours. On a 2-core machine 2.5 times slower per core it
-would not fit, and on 8 such cores it would take about 45 minutes.
+amplifier and preamplifier gave some of it back. CI then took 140 CPU-minutes. On another machine
+of the same kind a `cal` run took about three times as long per core, and CI failed there on the
+20-minute time-outs of seven `cal`-type runs (R40).
+
+### Cheaper calibration runs
+
+A `cal` run is a 2.1 us transient held at a 20 ps step by the carrier, so it is about 110,000
+time points at three Newton iterations each, whatever the circuit does. Its cost is set by the
+time to evaluate the circuit once and by the transient's length. We tried five leads, each on the
+tt deck, and kept three. Held levels are compared code by code, and R38's 0.7 mV is the bar.
+
+| lead | CPU time | figures | kept |
+|---|---|---|---|
+| merged extraction (The merged extraction, above) | 291 to 193 s | same code, held levels within 0.3 mV, gains within 0.004 dB | yes |
+| KLU (`.option klu`) on the merged extraction | transient 180 to 168 s | identical to the last digit | yes, in the `cal` decks only, because it breaks `.noise` |
+| run ended 175 ns after done instead of 275 ns (`cal_en_late`: instead of 525 ns) | 5% (`cal`), 12% (`cal_en_late`) | `idd_done_ma` 3.2699 to 3.2736 mA from the shorter window, the rest identical | yes |
+| device bypass (`.option bypass=1`) | 168 to 130 s with KLU | held levels moved by up to 2.6 mV, the margin by 0.5 mV | no |
+| settle phase of 16 or 24 clocks for 32 | 7% or 3.5% fewer time points | `cal` at ss_cold locks code 3 (0.75%) for code 2 (0.35%), and in `cal_en_late` at ss_cold the held levels read up to 66 mV low (16 clocks) or 23 mV (24) | no |
+
+The settle runs were made at all five corners for `cal`, at tt, ss_cold and ss_hot for
+`cal_en_late` and at ss_cold and ss_hot for `cal_ld_high`, with the logic's testbench, reset test
+and flow passing on both candidates. The shortfall falls off code by code (-65.8, -46.9 and
+-32.9 mV at codes 0 to 2 with 16 clocks), which is M1's gate bias still charging, as the section
+on a restart with a discharged bias found. Fitting one exponential to the three settle lengths
+gives a time constant of 13 to 14 clocks at ss_cold, so code 0 is still about 7 mV low at 32
+clocks in `cal` and about 27 mV in `cal_en_late`. That is an estimate from the fit, not a run,
+and it explains why `cal_en_late` at ss_cold keeps code 3 while code 2 lies nearest. A longer
+settle phase, or a faster charge of vbn, is where this would be mended.
+
+Side by side, with both at the same time and three more `cal` runs of the settle study beside
+them:
+
+| run | before (78959cd) | after (d5dfb7e) | ratio | figures |
+|---|---|---|---|---|
+| `cal` at tt | 345.8 s | 183.3 s | 0.53 | code 7 both, margin 21.928 and 21.871 mV, largest held-level difference 0.3 mV, gain 23.438 and 23.435 dB, tone gain 23.432 and 23.428 dB, done 1.6252 us both |
+| `cal_en_late` at tt | 412.6 s | 199.4 s | 0.48 | code 7 both, margin 21.932 and 21.874 mV, largest held-level difference 0.3 mV, gains as for `cal` |
+
+Both are user time of `/usr/bin/time signoff sim signoff/rfid_lna.toml BENCH --corner tt
+--samples 0`. The machine's speed under load varies by about 5% from run to run, which is why
+the two were measured together. A run alone on the machine took 291 s before and 181 s after.
+
+### The whole CI run
+
+`.ci/run` on a fresh clone of a77f203 with an empty HOME, alone on the machine, took 61.7
+CPU-minutes (3641 s user and 60 s system) and 10 min 0 s of wall time on 8 cores, and ended in
+SIGNOFF PASS on both configurations. That clone had no shared folder beside it, so signoff's lock
+comparison read N/A there. On two cores of this machine it would take about 31 minutes, and on
+two cores three times slower about 95 minutes, inside CI's 2 hours.
+
+Each bench's time-out is at least four times the wall time of its longest run in that CI run,
+where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
+
+| bench | longest run in CI | minutes |
+|---|---|---|
+| `cal` (5 corners, 10 seeds) | 175 s | 30 |
+| `cal_en_late` | 207 s | 30 |
+| `cal_ld_high` | 174 s | 30 |
+| `rf` | 7 s | 10 |
+| `model` | 11 s | 10 |
+| `logic` | 6 s | 10 |
+| `flow` | 105 s | 15 |
+| `bank_step` and `core_s11` (`signoff/core.toml`) | 3 s | 10 |
+
+The wall times are read from the file times of each run's folder. A machine three times slower
+and as busy would take about 10 minutes for the longest `cal_en_late` run.
