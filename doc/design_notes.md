@@ -146,37 +146,13 @@ on it, which joins the fingers that share all four nets, the model, the length a
 width into one device with nf, the total width and the summed diffusion areas and perimeters. A
 finger drawn the other way round has its drain and source areas swapped as it is added. The
 wiring capacitors stay as Magic wrote them, and the shorted dummies (a two-finger transistor in
-lna_core and the 20 MIM units of the bank's ring) are dropped, as LVS drops them. signoff signs off on this
-netlist through the `extracted` key, after it matches the schematic and holds all of Magic's
-capacitance.
+lna_core and the 20 MIM units of the bank's ring) are dropped, as LVS drops them. signoff signs
+off on this netlist through the `extracted` key, after it matches the schematic and holds all of
+Magic's capacitance.
 
 We merge into nf rather than m, because copies made with m share one mismatch draw, which
 would overstate a wide device's mismatch by the square root of its fingers. With nf each
-device gets one draw for its whole area, as the schematic does.
-
-The merged devices agree with their fingers exactly at tt but not at the ss and ff corners. The
-kit scales each corner's threshold shift by factors in w and l, and w is the instance's width,
-which is the total width of a merged device (and of a schematic device with nf) but one finger's
-width in Magic's netlist. For M1's 2 um fingers the formula gives about 27 mV of shift at ss
-drawn finger by finger, and 21 mV merged. A DC run of M1 alone at -40 C outside CI showed the
-merged device's drain current at a gate voltage of 0.62 V 23% above that of 40 single fingers at
-ss, 17% below at ff, and equal at tt. The merged extraction therefore follows the schematic's
-convention, and the finger-by-finger extraction gave the wide devices more of the corner shift.
-The kit does not say which is meant. `cal` at the other four corners on both, with the `cal`
-decks of each commit:
-
-| corner | found code | margin, fingers | margin, merged | held levels, merged less fingers | gain, fingers and merged | supply current after done, fingers and merged |
-|---|---|---|---|---|---|---|
-| ss_cold | 2 both | 24.78 mV | 25.42 mV | +1.5 to +4.4 mV | 22.994 and 23.015 dB | 2.474 and 2.539 mA |
-| ss_hot | 2 both | 22.78 mV | 22.96 mV | +0.6 to +1.7 mV | 22.349 and 22.369 dB | 2.577 and 2.632 mA |
-| ff_cold | 13 both | 40.44 mV | 40.32 mV | -1.4 to -2.4 mV | 23.558 and 23.551 dB | 4.145 and 4.065 mA |
-| ff_hot | 13 both | 18.06 mV | 17.96 mV | -0.9 to -1.7 mV | 23.262 and 23.254 dB | 4.228 and 4.158 mA |
-
-The fingers' runs are `signoff sim signoff/rfid_lna.toml cal --corner C --samples 0` on 78959cd
-and the merged ones CI's run of a77f203. The held levels move nearly together (by 0.8 to 2.9 mV
-from the first code to the last), so the margins move by 0.64 mV at most, the codes and centres
-stay, and the gains move by 0.021 dB at most. The supply current after done, a row at tt only,
-moves by 2 to 3% at these corners with M1's current.
+device gets one draw for its whole area, as the schematic does. At tt the two extractions agree:
 
 | figure, `cal` at tt | fingers | merged |
 |---|---|---|
@@ -190,6 +166,29 @@ moves by 2 to 3% at these corners with M1's current.
 Both runs are `signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, the first on
 78959cd and the second with the merged extraction alone, before KLU and the shorter run (CPU
 time, below), each alone on the machine.
+
+At the ss and ff corners they do not agree. The kit scales each corner's threshold shift by factors
+in w and l, and w is the instance's width, which is the total width of a merged device (and of a
+schematic device with nf) but one finger's width in Magic's netlist. For M1's 2 um fingers the
+kit's formula gives, by hand, about 27 mV of shift at ss drawn finger by finger and 21 mV merged. A
+DC run of M1 alone at -40 C outside CI showed the merged device's drain current at a gate voltage
+of 0.62 V 23% above that of 40 single fingers at ss, 17% below at ff, and equal at tt. The merged
+extraction therefore follows the schematic's convention, and the finger-by-finger extraction gave
+the wide devices more of the corner shift. The kit does not say which is meant. `cal` at the other
+four corners on both, with the `cal` decks of each commit:
+
+| corner | found code | margin, fingers | margin, merged | held levels, merged less fingers | gain, fingers and merged | supply current after done, fingers and merged |
+|---|---|---|---|---|---|---|
+| ss_cold | 2 both | 24.78 mV | 25.42 mV | +1.5 to +4.4 mV | 22.994 and 23.015 dB | 2.474 and 2.539 mA |
+| ss_hot | 2 both | 22.78 mV | 22.96 mV | +0.6 to +1.7 mV | 22.349 and 22.369 dB | 2.577 and 2.632 mA |
+| ff_cold | 13 both | 40.44 mV | 40.32 mV | -1.4 to -2.4 mV | 23.558 and 23.551 dB | 4.145 and 4.065 mA |
+| ff_hot | 13 both | 18.06 mV | 17.96 mV | -0.9 to -1.7 mV | 23.262 and 23.254 dB | 4.228 and 4.158 mA |
+
+The fingers' runs are `signoff sim signoff/rfid_lna.toml cal --corner C --samples 0` on 78959cd
+and the merged ones CI's run of a77f203. The held levels move nearly together (by 0.8 to 2.9 mV
+from the first code to the last), so the margins move by 0.64 mV at most, the codes and centres
+stay, and the gains move by 0.021 dB at most. The supply current after done, a row at tt only,
+moves by 2 to 3% at these corners with M1's current.
 
 ### M3 finger width
 
@@ -636,7 +635,7 @@ flip-flops.
 | one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot |
 | whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
 | the same, alone on the machine | 140.3 CPU-minutes, 22 min 5 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of aeb4e8c with an empty HOME, user plus system time, with the same figures as 955142b |
-| one `cal` run at tt, merged extraction, KLU, ended 175 ns after done | 181 s alone, 183 s beside 78959cd's 346 s | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time (Cheaper calibration runs, below) |
+| one `cal` run at tt, merged extraction, KLU, ended 175 ns after done | 183 s beside 78959cd's 346 s, run at the same time | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time (Cheaper calibration runs, below) |
 | one `cal_en_late` run at tt, the same | 199 s beside 78959cd's 413 s | the same command |
 | whole CI run after the cheaper `cal` runs | 61.7 CPU-minutes, 10 min 0 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of a77f203 with an empty HOME, user plus system time |
 
@@ -680,7 +679,7 @@ them:
 
 Both are user time of `/usr/bin/time signoff sim signoff/rfid_lna.toml BENCH --corner tt
 --samples 0`. The machine's speed under load varies by about 5% from run to run, which is why
-the two were measured together. A run alone on the machine took 291 s before and 181 s after.
+the two were measured together. The earlier deck alone on the machine took 291 s.
 
 ### The whole CI run
 
