@@ -638,6 +638,7 @@ flip-flops.
 | one `cal` run at tt, merged extraction, KLU, ended 175 ns after done | 183 s beside 78959cd's 346 s, run at the same time | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time (Cheaper calibration runs, below) |
 | one `cal_en_late` run at tt, the same | 199 s beside 78959cd's 413 s | the same command |
 | whole CI run after the cheaper `cal` runs | 61.7 CPU-minutes, 10 min 0 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of a77f203 with an empty HOME, user plus system time |
+| the same, with the shared folder beside it | 70.8 CPU-minutes, 10 min 56 s of wall time on 8 cores | the same command on a fresh clone of 3a7e0ce, same figures |
 
 Ending the `cal` transients 275 ns after done saved about a quarter of each run, and the level
 amplifier and preamplifier gave some of it back. CI then took 140 CPU-minutes. On another machine
@@ -686,8 +687,11 @@ the two were measured together. The earlier deck alone on the machine took 291 s
 `.ci/run` on a fresh clone of a77f203 with an empty HOME, alone on the machine, took 61.7
 CPU-minutes (3641 s user and 60 s system) and 10 min 0 s of wall time on 8 cores, and ended in
 SIGNOFF PASS on both configurations. That clone had no shared folder beside it, so signoff's lock
-comparison read N/A there. On two cores of this machine it would take about 31 minutes, and on
-two cores three times slower about 95 minutes, inside CI's 2 hours.
+comparison read N/A there. The same command on a fresh clone of 3a7e0ce, which changes only
+documents, with a read-only copy of the shared folder beside it, passed the lock comparison too
+and gave the same figures in 70.8 CPU-minutes (4184 s user and 64 s system) and 10 min 56 s. On
+two cores of this machine CI would take 31 to 36 minutes, and on two cores three times slower
+about 95 to 107 minutes, inside CI's 2 hours.
 
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
