@@ -54,12 +54,16 @@ def finger(line):
     return {"name": name, "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3], "model": model, **values}
 
 
+def on_one_net(nets):
+    return len(nets) > 1 and len(set(nets)) == 1
+
+
 def shorted_device(line):
     """True for an X line whose nets are all one net."""
     if not line[:1] in "xX":
         return False
     _, nets, _, _ = parse_device(line)
-    return len(nets) > 1 and len(set(nets)) == 1
+    return on_one_net(nets)
 
 
 def merge(fingers):
@@ -113,9 +117,11 @@ def rewrite(text, source):
     if ends is None:
         raise ExtractionError("no .ends")
 
-    devices = merge([item for item in fingers if len({item[net] for net in "dgsb"}) > 1])
-    dummies = merge([item for item in fingers if len({item[net] for net in "dgsb"}) == 1])
-    dropped = shorted + len(dummies)
+    live, dummies = [], []
+    for item in fingers:
+        (dummies if on_one_net([item[net] for net in "dgsb"]) else live).append(item)
+    devices = merge(live)
+    dropped = shorted + len(merge(dummies))
     header = [f"* {source.name} with each transistor's fingers merged by layout/merge_fingers.py "
               f"({len(fingers)} fingers into {len(devices)} devices, {dropped} shorted dummies dropped)"]
     return "\n".join(header + kept + [device_line(device) for device in devices] + [ends]) + "\n"
