@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all layout extracted devices plots cal rf samplers crossings logic logic-check logic-bench flow model iip3-transistors datasheet test meas clean FORCE
+.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings logic logic-check logic-bench flow model iip3-transistors datasheet test meas clean FORCE
 
 all: cal
 
@@ -70,6 +70,25 @@ cal: $(STAMP) logic extracted model
 
 rf: $(STAMP) extracted model
 	signoff sim $(CONFIG) rf --corner tt
+
+# the differential variant at typical
+cal-diff: $(STAMP) logic extracted model
+	signoff sim $(CONFIG) cal_diff --corner tt --samples 0
+
+rf-diff: $(STAMP) extracted model
+	signoff sim $(CONFIG) rf_diff --corner tt
+
+# the variant's recorded cases outside CI: ten mismatch seeds of cal_diff at tt (seeds), Ld_n 2%
+# below Ld_p (ld2) and a common-mode tone (cm); make -j3 diff-cases runs the three at once
+DIFF_CASES := benches/diff_cases.toml
+DIFF_RUNS := seeds:cal_diff ld2:cal_diff_ld2 cm:cal_diff_cm
+diff-cases: $(foreach run,$(DIFF_RUNS),build/diff_cases/$(firstword $(subst :, ,$(run))).log)
+
+build/diff_cases/%.log: $(STAMP) logic extracted model FORCE
+	mkdir -p build/diff_cases
+	signoff sim $(DIFF_CASES) $(lastword $(subst :, ,$(filter $*:%,$(DIFF_RUNS)))) --corner tt \
+	    $(if $(filter seeds,$*),-j 4) --out build/diff_cases/$* > $@ 2>&1 || { cat $@; exit 1; }
+	cat $@
 
 # CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep,
 # SHIFT a step in volts added to the held levels
