@@ -103,9 +103,10 @@ crossings: $(STAMP) logic extracted model
 # from those and from the last signoff run of $(CONFIG); make -j4 datasheet runs four at a time
 DATASHEET := benches/datasheet.toml
 DATASHEET_RUNS := standby@tt standby@ss_cold standby@ss_hot standby@ff_cold standby@ff_hot \
-                  cal_no_tone@tt cal_no_clock@tt sweep@tt
+                  cal_no_tone@tt cal_no_clock@tt sweep@tt sweep_diff@tt
 datasheet: $(DATASHEET_RUNS:%=build/datasheet/%.log)
-	$(PYTHON) doc/plots.py --run build/signoff/rfid_lna --sweep build/datasheet/sweep@tt/spec/sweep/tt
+	$(PYTHON) doc/plots.py --run build/signoff/rfid_lna --sweep build/datasheet/sweep@tt/spec/sweep/tt \
+	    --sweep-diff build/datasheet/sweep_diff@tt/spec/sweep_diff/tt
 
 build/datasheet/%.log: $(STAMP) logic extracted model FORCE
 	mkdir -p build/datasheet

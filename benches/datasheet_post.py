@@ -1,4 +1,4 @@
-"""Figures of the datasheet's own runs: standby, the search with no tone or no clock, and the sweep."""
+"""Figures of the datasheet's own runs: standby, the search with no tone or no clock, and the sweeps."""
 
 import os
 import sys
@@ -45,11 +45,25 @@ def sweep(folder):
     print(f"gain_best_db = {20 * np.log10(best_gain):.3f}")
 
 
+def sweep_diff(folder):
+    best, best_gain = None, -np.inf
+    for code in range(CODES):
+        ac = raw.read(folder / f"sweep_diff_{code}.raw").plot("AC")
+        ratio = (ac["v(rfout_p)"] - ac["v(rfout_n)"]) / (ac["v(port_p)"] - ac["v(port_n)"])
+        gain = abs(rf.value_at(ac["frequency"], ratio, CARRIER))
+        if gain > best_gain:
+            best, best_gain = code, gain
+    print(f"best_code = {best}")
+    print(f"gain_best_db = {20 * np.log10(best_gain):.3f}")
+
+
 def main(folder):
     if (folder / "cal_tran.raw").is_file():
         transient(folder)
     elif (folder / "sweep_0.raw").is_file():
         sweep(folder)
+    elif (folder / "sweep_diff_0.raw").is_file():
+        sweep_diff(folder)
     else:
         sys.exit(f"datasheet_post: {folder} holds neither a transient nor a sweep")
 

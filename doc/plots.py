@@ -20,6 +20,7 @@ SCRIPT = "doc/plots.py"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CODES = 16
 SOURCE_EMF = 2.0
+DIFF_EMF = 1.0
 WIDTH = 6.4
 DPI = 100
 
@@ -56,6 +57,29 @@ def gain_and_match(sweep_folder):
     scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, CODES - 1))
     figure.colorbar(scale, ax=[top, bottom], label="bank code")
     save(figure, "gain_s11.png", f"{shown(sweep_folder)}")
+
+
+def diff_gain_and_match(sweep_folder):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, 6.0))
+    colours = plt.cm.viridis(np.linspace(0, 1, CODES))
+    for code in range(CODES):
+        ac = raw.read(sweep_folder / f"sweep_diff_{code}.raw").plot("AC")
+        freq = ac["frequency"] / 1e6
+        port = ac["v(port_p)"] - ac["v(port_n)"]
+        top.plot(freq, 20 * np.log10(np.abs((ac["v(rfout_p)"] - ac["v(rfout_n)"]) / port)), color=colours[code], lw=1)
+        bottom.plot(freq, rf.s11_db(port, DIFF_EMF), color=colours[code], lw=1)
+
+    for axis in (top, bottom):
+        axis.axvline(920, color="grey", ls=":", lw=1)
+        axis.grid(alpha=0.3)
+    bottom.axhline(-10, color="red", ls="--", lw=1)
+    top.set_ylabel("differential gain (dB)")
+    bottom.set_ylabel("Sdd11 (dB)")
+    bottom.set_xlabel("frequency (MHz)")
+    top.set_title("rfid_lna_diff at every bank code, tt, extracted core and banks")
+    scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, CODES - 1))
+    figure.colorbar(scale, ax=[top, bottom], label="bank code")
+    save(figure, "diff_gain_sdd11.png", f"{shown(sweep_folder)}")
 
 
 def corner_rows(run_folder):
@@ -135,9 +159,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "rfid_lna", help="a signoff run's folder")
     parser.add_argument("--sweep", type=Path, default=ROOT / "build" / "datasheet" / "sweep@tt" / "spec" / "sweep" / "tt", help="the sweep bench's run folder")
+    parser.add_argument("--sweep-diff", type=Path, default=ROOT / "build" / "datasheet" / "sweep_diff@tt" / "spec" / "sweep_diff" / "tt", help="the sweep_diff bench's run folder")
     arguments = parser.parse_args()
     try:
         gain_and_match(arguments.sweep.resolve())
+        diff_gain_and_match(arguments.sweep_diff.resolve())
         across_corners(arguments.run.resolve())
         calibration(arguments.run.resolve())
         model_against_transistors(arguments.run.resolve(), arguments.sweep.resolve())
