@@ -3,7 +3,7 @@
 .include tank_bank.sp
 .include code_mux.sp
 .include peak_det_diff.sp
-.include level_amp.sp
+.include level_amp_diff.sp
 .include track_hold.sp
 .include preamp.sp
 .include strongarm.sp
@@ -21,7 +21,7 @@ xmux vdd vss cal_bypass code0 code1 code2 code3 code_in0 code_in1 code_in2 code_
 
 * level detection on both halves
 xdet vdd vss ld_p ld_n det_en det_rst vbn vdet vref peak_det_diff
-xamp vdd vss vdet vref det_en vamp level_amp
+xamp vdd vss vdet vref det_en vamp level_amp_diff
 xhold_a vdd vss vamp trk_a vhold_a track_hold
 xhold_b vdd vss vamp trk_b vhold_b track_hold
 xpre vdd vss vhold_a vhold_b det_en pre_p pre_n preamp
