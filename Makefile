@@ -79,15 +79,17 @@ rf-diff: $(STAMP) extracted model
 	signoff sim $(CONFIG) rf_diff --corner tt
 
 # the variant's recorded cases outside CI: ten mismatch seeds of cal_diff at tt (seeds), Ld_n 2%
-# below Ld_p (ld2) and a common-mode tone (cm); make -j3 diff-cases runs the three at once
+# from Ld_p (ld2) and a common-mode tone (cm); make -j3 diff-cases runs the three at once
 DIFF_CASES := benches/diff_cases.toml
-DIFF_RUNS := seeds:cal_diff ld2:cal_diff_ld2 cm:cal_diff_cm
-diff-cases: $(foreach run,$(DIFF_RUNS),build/diff_cases/$(firstword $(subst :, ,$(run))).log)
+DIFF_seeds := cal_diff
+DIFF_ld2 := cal_diff_ld2 rf_diff_ld2
+DIFF_cm := cal_diff_cm
+diff-cases: build/diff_cases/seeds.log build/diff_cases/ld2.log build/diff_cases/cm.log
 
 build/diff_cases/%.log: $(STAMP) logic extracted model FORCE
 	mkdir -p build/diff_cases
-	signoff sim $(DIFF_CASES) $(lastword $(subst :, ,$(filter $*:%,$(DIFF_RUNS)))) --corner tt \
-	    $(if $(filter seeds,$*),-j 4) --out build/diff_cases/$* > $@ 2>&1 || { cat $@; exit 1; }
+	signoff sim $(DIFF_CASES) $(DIFF_$*) --corner tt $(if $(filter seeds,$*),-j 4) \
+	    --out build/diff_cases/$* > $@ 2>&1 || { cat $@; exit 1; }
 	cat $@
 
 # CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep,
