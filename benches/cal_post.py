@@ -114,27 +114,50 @@ def mean_after(time, wave, start):
     return float(np.trapezoid(wave[keep], time[keep]) / span)
 
 
-def main(folder):
-    tran = raw.read(folder / "cal_tran.raw").plot("Transient")
+def search_end(tran, script):
+    """Times of reset release and done, and the found code, printed; exits if either edge is missing."""
     time = np.abs(tran["time"])
     supply = float(tran["v(vdd)"][-1])
-
     release = rising_edge(time, tran["v(rst_n)"], supply / 2)
-    done = rising_edge(time, tran["v(done)"], supply / 2, after=release or 0.0)
     if release is None:
-        sys.exit("cal_post: rst_n never rose")
+        sys.exit(f"{script}: rst_n never rose")
+    done = rising_edge(time, tran["v(done)"], supply / 2, after=release)
     if done is None:
-        sys.exit("cal_post: done never rose before the end of the run")
+        sys.exit(f"{script}: done never rose before the end of the run")
     code = code_from([tran[f"v(code{bit})"][-1] for bit in range(4)], supply)
     print(f"done_us = {(done - release) * 1e6:.4f}")
     print(f"code = {code}")
+    return time, supply, release, done, code
 
+
+def print_after_done(time, output, port, supply_current, done, script):
+    """Tone gain and supply current after done."""
     start = done + SETTLE_AFTER_DONE
     if time[-1] - start < 100 / CARRIER:
-        sys.exit(f"cal_post: done at {done * 1e6:.3f} us leaves too little of the run for the tone and the supply current")
-    gain = tone_amplitude(time, tran["v(rfout)"], CARRIER, start) / tone_amplitude(time, tran["v(port)"], CARRIER, start)
+        sys.exit(f"{script}: done at {done * 1e6:.3f} us leaves too little of the run for the tone and the supply current")
+    gain = tone_amplitude(time, output, CARRIER, start) / tone_amplitude(time, port, CARRIER, start)
     print(f"tone_gain_db = {20 * np.log10(gain):.3f}")
-    print(f"idd_done_ma = {-mean_after(time, tran['i(vsup)'], start) * 1e3:.4f}")
+    print(f"idd_done_ma = {-mean_after(time, supply_current, start) * 1e3:.4f}")
+
+
+def print_margin(levels, centres, code):
+    """Each code's centre and held level, and the found code's margin over the far codes."""
+    margin, worst_code = offset_margin(levels, centres, code)
+    print("code  centre_mhz  error_pct  held_v")
+    for step in range(CODES):
+        print(f"{step:4d}  {centres[step] / 1e6:10.2f}  {(centres[step] / CARRIER - 1) * 100:9.2f}  {levels[step]:.4f}")
+    print(f"best_code = {nearest_code(centres)}")
+    highest_code, highest = highest_held(levels)
+    print(f"held_max_code = {highest_code}")
+    print(f"held_max_v = {highest:.4f}")
+    print(f"margin_code = {worst_code}")
+    print(f"offset_margin_mv = {margin * 1e3:.3f}")
+
+
+def main(folder):
+    tran = raw.read(folder / "cal_tran.raw").plot("Transient")
+    time, supply, release, done, code = search_end(tran, "cal_post")
+    print_after_done(time, tran["v(rfout)"], tran["v(port)"], tran["i(vsup)"], done, "cal_post")
 
     point = raw.read(folder / "cal_op.raw").plot("Operating")
     check_bank([float(point[f"v(xdut.y{bit})"][0]) for bit in range(4)], supply, code)
@@ -155,16 +178,7 @@ def main(folder):
     for step in range(CODES):
         sweep = raw.read(folder / f"cal_code_{step}.raw").plot("AC")
         centres.append(tank.centre(sweep["frequency"], sweep["v(ld)"]))
-    margin, worst_code = offset_margin(levels, centres, code)
-    print("code  centre_mhz  error_pct  held_v")
-    for step in range(CODES):
-        print(f"{step:4d}  {centres[step] / 1e6:10.2f}  {(centres[step] / CARRIER - 1) * 100:9.2f}  {levels[step]:.4f}")
-    print(f"best_code = {nearest_code(centres)}")
-    highest_code, highest = highest_held(levels)
-    print(f"held_max_code = {highest_code}")
-    print(f"held_max_v = {highest:.4f}")
-    print(f"margin_code = {worst_code}")
-    print(f"offset_margin_mv = {margin * 1e3:.3f}")
+    print_margin(levels, centres, code)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading the requirements and the plan and
-working concrete cases by hand. No simulation was run for the review itself. Rows R12 to R17 come
-from a second reading of the first working circuit, R18 to R26 from the plan for the layout,
-the model and the logic's sign-off, R27 to R32 from a review of the signed-off IP, and R33 to R38
-from the plan for the decision chain and the differential variant, with a numerical check of the
-``cal`` bench. Rows of that last set that belong to work not built yet (R30 to R33, R35 and R37)
-are added with it. R39 and R40 come from a review of the decision chain that ran a fresh clone's
-CI on another machine of the same kind. The table keeps each fault that was found, how the design now
-avoids it, and the run or test that shows it.
+The plan was reviewed before any design work, by reading the requirements and the plan and working
+concrete cases by hand. No simulation was run for the review itself. Rows R12 to R17 come from a
+second reading of the first working circuit, R18 to R26 from the plan for the layout, the model and
+the logic's sign-off, R27 to R32 from a review of the signed-off IP, and R33 to R38 from the plan
+for the decision chain and the differential variant, with a numerical check of the ``cal`` bench.
+R30 to R32 belong to work not built yet and are added with it. R39 and R40 come from a review of
+the decision chain that ran a fresh clone's CI on another machine of the same kind, and R41 to R45
+from a review of the plan for the variant. The table keeps each fault that was found, how the
+design now avoids it, and the run or test that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +279,16 @@ avoids it, and the run or test that shows it.
        ss_hot.
      - ``cal`` at every corner in CI (22.8 mV at ss_hot), the crossings' ``cal`` runs (12.8 mV
        or more), and ``make samplers SEEDS=20``.
+   * - R33
+     - A balanced -25 dBm tone leaves each half at -28 dBm, so a detector on one half sees 3 dB
+       less tone, and a single-ended ``cal`` run at ss_hot with a -28 dBm tone kept only 5.82 mV
+       of margin. A common-mode carrier can cancel the tone on that half.
+     - the variant's centre under mismatch
+     - ``peak_det_diff`` has a follower on each half into one ``vdet``, the variant has its own
+       ``diff_margin`` row at every corner, and ten seeds and a common-mode tone are recorded
+       cases.
+     - ``cal_diff`` at every corner in CI, and ``make diff-cases`` (design notes, Differential
+       variant).
    * - R34
      - Gain ahead of the holds, or a larger StrongARM pair, would lift the held level plus the
        strobe's 65 mV kick into the PMOS pair's stall near 0.7 V at ss_cold.
@@ -288,6 +298,16 @@ avoids it, and the run or test that shows it.
        strobe's kick off the holds (0.51 mV), and the StrongARM pair is unchanged.
      - ``cal`` prints ``held_max_v``: 0.408 V at the ss, -40 C crossing with passives low, and
        0.392 V at ss_cold, where the search calibrates normally.
+   * - R35
+     - One code serves both halves, so a mismatch between Ld_p and Ld_n tunes the halves apart.
+       The phase between them moves by about Q times the mismatch, and two 2% parts 4% apart
+       would give about 15 degrees.
+     - the variant's balance, common-mode and centre rows
+     - The datasheet requires a pair matched within 1% or one centre-tapped inductor. Every
+       variant bench puts Ld_n 1% from Ld_p, ``rf_diff`` in both signs, and one recorded case
+       runs at 2%.
+     - ``rf_diff`` and ``cal_diff`` at every corner in CI, and ``make diff-cases`` (design notes,
+       Differential variant).
    * - R36
      - Twenty ``cal``-type runs took 123 of CI's 134.7 CPU-minutes, and more blocks would push
        CI past its 30 minute aim, or near its 2 hour limit on a slower machine.
@@ -297,6 +317,14 @@ avoids it, and the run or test that shows it.
        CPU time is kept in the design notes.
      - The whole CI run's CPU time, measured with ``time`` on a fresh clone (design notes, CPU
        time).
+   * - R37
+     - A bench built like ``rf`` never includes the top, so it cannot see a slip in
+       ``rfid_lna_diff``, and in ``cal_diff`` two swapped bits hide wherever the found code sets
+       both.
+     - the variant's planted fault would not be caught
+     - ``rf_diff`` instantiates ``rfid_lna_diff`` with ``cal_bypass`` at 1 and the code on
+       ``code_in``, and ``diff_phase`` is the worst of all 16 codes.
+     - The ``bank_bits_swapped`` fault in CI, caught by ``diff_phase``.
    * - R38
      - The held levels converge with the square of the time step, and at 20 ps they tilt across
        the codes by 0.7 to 0.8 mV against 10 ps.
@@ -329,3 +357,49 @@ avoids it, and the run or test that shows it.
        held levels beyond 0.7 mV.
      - CI on a fresh clone of a77f203: 61.7 CPU-minutes, 10 minutes on 8 cores, and every
        time-out at least four times its longest run (design notes, CPU time).
+   * - R41
+     - With a balanced tone the larger of the two antiphase sines peaks at one half's amplitude,
+       so two followers sharing one bleed act as one follower on one half with half the bleed.
+       The single-ended ``cal`` deck with 25.15 mV of EMF and half the bleed gave 12.04 mV at
+       ff_hot and 9.59 and 8.38 mV at the two ff, 85 C, 1.7 V crossings, against 10.8 mV.
+     - the variant's margin at the fast, hot, low-supply crossings
+     - ``peak_det_diff`` gives each follower its own bleed, so that ``vdet`` keeps the
+       single-ended no-signal level, and ``level_amp_diff`` has about 1.5 times the gain of
+       ``level_amp`` at the same no-signal output. The held level plus the preamplifier's kick
+       stays under 0.44 V at the ss, -40 C crossing with passives low.
+     - ``cal_diff`` at every corner in CI, and at the three crossings outside CI (15.15 mV or
+       more, design notes, Differential variant).
+   * - R42
+     - Terminating each output in 50 ohm through Cout pulls each tank near 770 MHz with a loaded Q
+       near 2, which would show 1% of Ld as 0.7 degrees and the planted swap as about 2 degrees.
+     - the balance rows and the fault would read too small
+     - Gain, Sdd11, common-mode rejection, balance and noise come from AC runs into the mixer
+       loads. The four-port with 50 ohm on every port gives the differential mu alone, through
+       scikit-rf's mixed-mode conversion.
+     - ``rf_diff`` at every corner in CI, and ``tests/test_rf_diff_fault.py`` (16.4 degrees on the
+       swapped netlist).
+   * - R43
+     - Two halves at the single-ended current draw 6.5 mA after done at tt, over the
+       specification's 4.4 mA.
+     - the supply-current row of the variant
+     - ``diff_idd`` keeps the specification's bound and is listed as open with its figure. A core
+       at about half the current per half, re-matched to 50 ohm, is the next design step. Both
+       halves name the core on one line each, so it can be swapped.
+     - ``cal_diff`` at tt in CI (6.51 mA), listed in signoff/pending.
+   * - R44
+     - Five ``cal_diff`` runs, five ``rf_diff`` runs and the fault's reruns could push CI past
+       2 hours on two slower cores, and a ``cal_diff`` run with a 20-minute time-out could time
+       out there.
+     - CI on a slower machine
+     - One run of each was timed first. ``cal_diff`` costs 200 to 240 CPU-seconds and has 30
+       minutes, ``rf_diff`` 14 to 43 CPU-seconds and has 10 minutes. The seeds, the 2% case and
+       the common-mode case run outside CI as ``make diff-cases``.
+     - The whole CI run's CPU time (design notes, CPU time).
+   * - R45
+     - A post script that fails unless both banks' bits spell the code crashes on the swapped
+       netlist, so ``diff_phase`` is never printed and the fault counts as not caught.
+     - the planted fault
+     - ``rf_diff``'s post script reads the code once at ``code_mux``'s outputs and leaves each
+       bank's wiring to ``diff_phase``.
+     - ``tests/test_rf_diff_fault.py`` runs ``rf_diff`` on the swapped netlist and checks that the
+       post script finishes with a phase above 5 degrees.

@@ -37,49 +37,48 @@ def shown(folder):
     return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
 
-def gain_and_match(sweep_folder):
+def code_sweeps(sweep_folder, pattern, curves, labels, title, name):
+    """Gain and reflection against frequency, one curve a bank code, from a sweep bench's raw files."""
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, 6.0))
     colours = plt.cm.viridis(np.linspace(0, 1, CODES))
     for code in range(CODES):
-        ac = raw.read(sweep_folder / f"sweep_{code}.raw").plot("AC")
+        ac = raw.read(sweep_folder / pattern.format(code=code)).plot("AC")
+        gain_db, reflection_db = curves(ac)
         freq = ac["frequency"] / 1e6
-        top.plot(freq, 20 * np.log10(np.abs(ac["v(rfout)"] / ac["v(port)"])), color=colours[code], lw=1)
-        bottom.plot(freq, rf.s11_db(ac["v(port)"], SOURCE_EMF), color=colours[code], lw=1)
+        top.plot(freq, gain_db, color=colours[code], lw=1)
+        bottom.plot(freq, reflection_db, color=colours[code], lw=1)
 
     for axis in (top, bottom):
         axis.axvline(920, color="grey", ls=":", lw=1)
         axis.grid(alpha=0.3)
     bottom.axhline(-10, color="red", ls="--", lw=1)
-    top.set_ylabel("gain to mixer input (dB)")
-    bottom.set_ylabel("S11 (dB)")
+    top.set_ylabel(labels[0])
+    bottom.set_ylabel(labels[1])
     bottom.set_xlabel("frequency (MHz)")
-    top.set_title("Gain and S11 at every bank code, tt, extracted core and bank")
+    top.set_title(title)
     scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, CODES - 1))
     figure.colorbar(scale, ax=[top, bottom], label="bank code")
-    save(figure, "gain_s11.png", f"{shown(sweep_folder)}")
+    save(figure, name, f"{shown(sweep_folder)}")
+
+
+def single_ended(ac):
+    return 20 * np.log10(np.abs(ac["v(rfout)"] / ac["v(port)"])), rf.s11_db(ac["v(port)"], SOURCE_EMF)
+
+
+def differential(ac):
+    port = ac["v(port_p)"] - ac["v(port_n)"]
+    gain = (ac["v(rfout_p)"] - ac["v(rfout_n)"]) / port
+    return 20 * np.log10(np.abs(gain)), rf.s11_db(port, DIFF_EMF)
+
+
+def gain_and_match(sweep_folder):
+    code_sweeps(sweep_folder, "sweep_{code}.raw", single_ended, ("gain to mixer input (dB)", "S11 (dB)"),
+                "Gain and S11 at every bank code, tt, extracted core and bank", "gain_s11.png")
 
 
 def diff_gain_and_match(sweep_folder):
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, 6.0))
-    colours = plt.cm.viridis(np.linspace(0, 1, CODES))
-    for code in range(CODES):
-        ac = raw.read(sweep_folder / f"sweep_diff_{code}.raw").plot("AC")
-        freq = ac["frequency"] / 1e6
-        port = ac["v(port_p)"] - ac["v(port_n)"]
-        top.plot(freq, 20 * np.log10(np.abs((ac["v(rfout_p)"] - ac["v(rfout_n)"]) / port)), color=colours[code], lw=1)
-        bottom.plot(freq, rf.s11_db(port, DIFF_EMF), color=colours[code], lw=1)
-
-    for axis in (top, bottom):
-        axis.axvline(920, color="grey", ls=":", lw=1)
-        axis.grid(alpha=0.3)
-    bottom.axhline(-10, color="red", ls="--", lw=1)
-    top.set_ylabel("differential gain (dB)")
-    bottom.set_ylabel("Sdd11 (dB)")
-    bottom.set_xlabel("frequency (MHz)")
-    top.set_title("rfid_lna_diff at every bank code, tt, extracted core and banks")
-    scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, CODES - 1))
-    figure.colorbar(scale, ax=[top, bottom], label="bank code")
-    save(figure, "diff_gain_sdd11.png", f"{shown(sweep_folder)}")
+    code_sweeps(sweep_folder, "sweep_diff_{code}.raw", differential, ("differential gain (dB)", "Sdd11 (dB)"),
+                "rfid_lna_diff at every bank code, tt, extracted core and banks", "diff_gain_sdd11.png")
 
 
 def corner_rows(run_folder):
