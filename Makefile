@@ -79,7 +79,8 @@ rf-diff: $(STAMP) extracted model
 	signoff sim $(CONFIG) rf_diff --corner tt
 
 # the variant's recorded cases outside CI: ten mismatch seeds of cal_diff at tt (seeds), Ld_n 2%
-# from Ld_p (ld2) and a common-mode tone (cm); make -j3 diff-cases runs the three at once
+# from Ld_p (ld2) and a common-mode tone (cm); make -k -j3 diff-cases runs the three at once
+# The seeds run judges every cal_diff row, so it ends in an error while diff_idd is open.
 DIFF_CASES := benches/diff_cases.toml
 DIFF_seeds := cal_diff
 DIFF_ld2 := cal_diff_ld2 rf_diff_ld2
