@@ -62,10 +62,6 @@ set num_threads=1
 set filetype=binary
 set wr_singlescale
 
-* lowest gain of the two signs at each code, kept in the constants plot across runs
-setplot const
-let lowest_gain = vector(16) * 0 + 1e30
-
 * Ld_n 1% either side of Ld_p, into the mixer loads
 foreach side high low
   strcmp other $side high
@@ -94,13 +90,6 @@ foreach side high low
     * balanced drive
     ac lin 21 910meg 930meg
     write rf_diff_band_{$side}_{$c}.raw v(port_p) v(port_n) v(rfout_p) v(rfout_n)
-    let gain = mag((v(rfout_p) - v(rfout_n)) / (v(port_p) - v(port_n)))
-    let carrier_gain = gain[10]
-    if carrier_gain < lowest_gain[$c]
-      set value = "$&carrier_gain"
-      setplot const
-      let lowest_gain[$c] = $value
-    end
 
     * common-mode drive at the carrier
     alter @vrf[acmag] = 0
@@ -116,35 +105,9 @@ foreach side high low
   end
 end
 
-* The post script picks the same code, from the same points.
-set best_code = 0
-let best_gain = lowest_gain[0]
-foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if lowest_gain[$c] > best_gain
-    let best_gain = lowest_gain[$c]
-    set best_code = $c
-  end
-end
-
 * equal halves from here on
 alterparam ld_n_scale = 1
 reset
-
-* datasheet plot at the best code
-let code = $best_code
-let bit0 = supply * (code - 2 * floor(code / 2))
-let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
-let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
-let bit3 = supply * floor(code / 8)
-alter vcin0 dc = $&bit0
-alter vcin1 dc = $&bit1
-alter vcin2 dc = $&bit2
-alter vcin3 dc = $&bit3
-ac lin 251 800meg 1.05g
-let gain_db = db((v(rfout_p) - v(rfout_n)) / (v(port_p) - v(port_n)))
-let sdd11_db = db(v(port_p) - v(port_n) - 1)
-let plot_code = unitvec(length(frequency)) * $best_code
-write rf_diff_plot.raw gain_db sdd11_db plot_code
 
 * four-port with 50 ohm on every port, mixer loads off, each port driven in turn
 alter @vrf[acmag] = 0

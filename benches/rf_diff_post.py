@@ -85,11 +85,6 @@ def main():
                 figures[side][code] = measure_side(folder, side, code, temp_c)
         for code in CODES:
             mu[code] = measure_mu(folder, code)
-        plot = load(folder, "plot")
-        plot_code = int(round(float(np.real(plot["plot_code"][0]))))
-        for name in ("gain_db", "sdd11_db"):
-            if not np.all(np.isfinite(plot[name])):
-                raise ValueError(f"rf_diff_plot.raw: {name} holds non-finite points")
     except (raw.RawFileError, KeyError, ValueError, IndexError) as error:
         print(f"rf_diff_post: {error}", file=sys.stderr)
         return 1
@@ -106,9 +101,6 @@ def main():
     nf = worse("nf_db", "max")
 
     best_code, best_gain = pick.worst(gain, "max")
-    if plot_code != best_code:
-        print(f"rf_diff_post: the deck plotted code {plot_code}, but code {best_code} has the highest gain", file=sys.stderr)
-        return 1
 
     print("code  gain_db  sdd11_db  cm_db  imbalance_db  phase_deg  nf_db  mu_min")
     for code in CODES:

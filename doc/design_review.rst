@@ -394,7 +394,8 @@ design now avoids it, and the run or test that shows it.
      - One run of each was timed first. ``cal_diff`` costs 200 to 240 CPU-seconds and has 30
        minutes, ``rf_diff`` 14 to 43 CPU-seconds and has 10 minutes. The seeds, the 2% case and
        the common-mode case run outside CI as ``make diff-cases``.
-     - The whole CI run's CPU time (design notes, CPU time).
+     - CI on a fresh clone of df035e4: 88.6 CPU-minutes, 14 minutes on 8 cores, the longest
+       ``cal_diff`` run 238 s and the longest ``rf_diff`` run 49 s (design notes, CPU time).
    * - R45
      - A post script that fails unless both banks' bits spell the code crashes on the swapped
        netlist, so ``diff_phase`` is never printed and the fault counts as not caught.

@@ -5,7 +5,8 @@ supply. It is an inductively degenerated cascode with a gate-source MIM capacito
 an off-chip tank that centres itself on the carrier at power-up. A SystemVerilog search steps a
 4-bit MIM bank on the tank, while a peak detector, a level amplifier, two track-and-holds, a
 preamplifier and a StrongARM comparator keep the code with the largest 920 MHz level, and the code
-is then frozen until the next reset.
+is then frozen until the next reset. A second top, `rfid_lna_diff`, takes a balanced input for a
+reader without a balun, with two amplifier halves and one search (Differential variant, below).
 
 ```
           Lg (Q 30)                 lna_core                    Ld (Q 8) to vdd
@@ -38,8 +39,10 @@ extracted`, while the detector, the level amplifier, the samplers, the
 preamplifier, the comparator, the multiplexer and the search stay schematic (transistors with
 junction areas and estimated wire loads). The figures below come from that run, in `.ci/run` on a
 fresh clone of commit a77f203, on the five corners of the specification and ten fixed mismatch
-seeds at tt. That run ends in SIGNOFF PASS and took 61.7 CPU-minutes (10 minutes on 8 cores). The datasheet
-gives every figure at each corner, with its source. The corner column names where each is worst.
+seeds at tt. That run ended in SIGNOFF PASS and took 61.7 CPU-minutes (10 minutes on 8 cores).
+CI's run of commit df035e4, which adds the differential variant, gave the same figures for these
+rows and took 88.6 CPU-minutes (14 minutes on 8 cores). The datasheet gives every figure at each
+corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks
 on the schematic, which signoff's own table calls "met on the schematic" because not every block is
 drawn.
@@ -98,7 +101,7 @@ draw for its whole area. The `cal` decks also use KLU and end 175 ns after done.
 run has a 30-minute time-out, about ten times its wall time in CI on this machine, so that a
 machine three times slower and busy still finishes.
 
-Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the
+Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the
 checks catch a designer's slip:
 
 | fault | slip | caught by |
@@ -107,12 +110,57 @@ checks catch a designer's slip:
 | `cascode_two_fingers` | M2 drawn with 2 fingers for 20, in the schematic and the layout script together | the iip3 row of `model` |
 | `state_reset_missing` | the search's state register left out of reset | the logic_reset row of `logic` (reset test on the synthesised netlist) |
 | `bank_strap_mirrored` | each bank switch strapped to the mirrored bit's units, in the layout script alone | LVS of tank_bank in `core.toml` |
+| `bank_bits_swapped` | bits 1 and 2 of the n half's bank swapped in `rfid_lna_diff` | the diff_phase row of `rf_diff` |
 
 The layouts, made from the GDS by `make plots`:
 
 ![tank_bank](doc/tank_bank.png)
 
 ![lna_core](doc/lna_core.png)
+
+## Differential variant
+
+`rfid_lna_diff` is built from the same leaf cells for a reader without a balun. Each half is
+matched to 50 ohm by its own board Lg and Ls, so the balanced input is 100 ohm, and both banks take
+the one code from the one code_mux. `peak_det_diff` has a follower on each half into one `vdet`,
+and `level_amp_diff` gives about 1.5 times `level_amp`'s gain at the same no-signal output,
+because a balanced -25 dBm carrier leaves each half 3 dB below the single-ended IP.
+
+```
+ port_p --Lg_p-- rfin_p -- lna_core p -- ld_p --Ld_p-- vdd     tank_bank p on ld_p
+ port_n --Lg_n-- rfin_n -- lna_core n -- ld_n --Ld_n-- vdd     tank_bank n on ld_n
+          ls_p --Ls_p-- vss    ls_n --Ls_n-- vss               both banks driven by one code_mux
+ rfout_p, rfout_n -> mixer input, 2 kohm || 150 fF on each side to vss
+ ld_p, ld_n -> peak_det_diff -> level_amp_diff -> two track_holds -> preamp -> strongarm -> search
+```
+
+Its rows are our own and take the specification's bounds. `cal_diff` calibrates on the balanced
+carrier with Ld_n 1% below Ld_p, and `rf_diff` runs every code into the mixer loads with Ld_n 1%
+above and below Ld_p and reports the worse. The figures come from `.ci/run` on a fresh clone of
+commit df035e4, with lna_core and tank_bank extracted as above, at the five corners:
+
+| row | bound | worst | corner | at tt | bench |
+|---|---|---|---|---|---|
+| differential gain at 920 MHz after calibration | 13 dB or more | 22.55 dB | ss_hot | 23.62 dB | `cal_diff` |
+| noise figure, balanced 100 ohm source | 3.5 dB or less | 3.01 dB | ss_hot | 1.93 dB | `rf_diff` |
+| Sdd11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.97 dB | ss_hot | -23.25 dB | `rf_diff` |
+| tank centre after calibration, worse half | within 3% | 0.90% | ss_hot | 0.75% (code 7) | `cal_diff` |
+| detector margin | 10.8 mV or more | 16.10 mV | ss_hot | 29.03 mV | `cal_diff` |
+| calibration done after reset release | 2 us or less | 1.6253 us | ss_cold and ss_hot | 1.6252 us | `cal_diff` |
+| supply current after done | 4.4 mA or less at tt | | | 6.51 mA, missed | `cal_diff` |
+| common-mode rejection | 20 dB or more | 23.76 dB | ss_cold and ff_cold | 23.82 dB | `rf_diff` |
+| gain between the halves, all codes | 0.5 dB or less | 0.32 dB | tt | 0.32 dB | `rf_diff` |
+| phase between the halves from 180 degrees, all codes | 5 degrees or less | 3.71 degrees | ss_cold | 3.68 degrees | `rf_diff` |
+| mu of the differential two-port, 0.1 to 5 GHz | 1 or more | 1.0013 | ss_hot | 1.0016 | `rf_diff` |
+
+The supply current is missed because each half is the single-ended core at its full current. The
+row stands open in signoff/pending, and a core at about half the current per half is the next
+step. The two inductors Ld_p and Ld_n must match within 1% (or be one centre-tapped inductor),
+because one code serves both tanks. At 2% the common-mode, balance and phase rows are missed
+(`make diff-cases`). Ten mismatch seeds of `cal_diff` at tt all lock the code nearest the carrier,
+with margins of 28.3 to 29.7 mV, and a common-mode carrier 6 dB below each half's share leaves the
+search on the same code (`make diff-cases`, design notes). One `cal_diff` run costs about 4
+CPU-minutes and one `rf_diff` run 14 to 43 CPU-seconds.
 
 ## Use
 
@@ -125,20 +173,23 @@ The layouts, made from the GDS by `make plots`:
 | `make devices` | draws one device of each kind with the same script and runs DRC and LVS on them |
 | `make plots` | renders the layouts into doc/ |
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
+| `make cal-diff` | the differential variant calibrating at tt (`cal_diff` bench) |
+| `make rf-diff` | the differential variant at every code at tt (`rf_diff` bench: noise figure, Sdd11, common-mode rejection, balance, mu) |
+| `make -k -j3 diff-cases` | the variant's recorded cases at tt, outside CI: ten mismatch seeds of `cal_diff`, Ld 2% apart, and a common-mode carrier, into build/diff_cases |
 | `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
 | `make iip3-transistors` | the transistors' own two-tone IIP3 beside the model's at tt and ss_hot, or at `CORNER`, outside CI (about 10 CPU-minutes a corner) |
 | `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
 | `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |
-| `make -j4 datasheet` | the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep) and its plots, from those and from the last `signoff run` |
+| `make -j4 datasheet` | the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep of each top) and its plots, from those and from the last `signoff run` |
 
 Both `make` and `make test` install the Python packages that they import (requirements.txt).
 
 ## Tools
 
 The project needs ngspice 45 (with d_cosim and `ngspice vlnggen`), OpenVAF, Verilator 5, Icarus
-Verilog, g++ and make, Python 3.11 with numpy, spicelib, pytest and matplotlib, KLayout with its
+Verilog, g++ and make, Python 3.11 with numpy, spicelib, pytest, matplotlib and scikit-rf, KLayout with its
 Python module (named by `$PYTHON_EXE`), Magic and Netgen, Yosys and OpenROAD with the stock
 OpenROAD flow under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
 Sign-off is the machine's `signoff` command. Its last line is the verdict, and only SIGNOFF PASS
@@ -146,21 +197,24 @@ is signed off.
 
 ## Open items
 
-`signoff/pending` lists what is still open, each with its reason. Every row of the specification
-is met, and `signoff run` of both configurations ends in SIGNOFF PASS. The decision threshold's
-sigma over 20 mismatch seeds of `make samplers` is 1.80 mV with the level amplifier in the bench,
-against an aim of 1.4 mV, and stays listed. The differential variant that the specification
-announces is not built yet, and is listed too. Our `detector_margin` row is set at six times that
-sigma (10.8 mV) and is met at every corner and crossing.
+`signoff/pending` lists what is still open, each with its reason. `signoff run
+signoff/core.toml` ends in SIGNOFF PASS. `signoff run signoff/rfid_lna.toml` ends in SIGNOFF OPEN,
+because the differential variant's supply current (6.51 mA at tt) misses the specification's
+4.4 mA and is listed. Every other row of both tops is met. The decision threshold's sigma over 20
+mismatch seeds of `make samplers` is 1.80 mV with the level amplifier in the bench, against an aim
+of 1.4 mV, and stays listed. Our `detector_margin` row is set at six times that sigma (10.8 mV) and
+is met at every corner and crossing. A deck cannot hold two instances of `rfid_lna_diff`, because
+ngspice stops with a segmentation fault when it loads two of the search's d_cosim models, and this
+is listed too.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block, the top `rfid_lna` and the board parts |
+| circuits/ | one SPICE subcircuit per block, the tops `rfid_lna` and `rfid_lna_diff`, and the board parts |
 | logic/ | `cal_search.sv`, its d_cosim wrapper, its testbench with a behavioural analog chain, the gate-level reset test, the flow script and its configuration |
 | benches/ | the ngspice decks and their post scripts |
-| meas/ | Python measurements on ngspice raw files (S-parameters, noise figure, tank centre, worst-code pick, the model's fit and two-tone intercept) |
+| meas/ | Python measurements on ngspice raw files (S-parameters, noise figure, tank centre, worst-code pick, the balanced figures, the model's fit and two-tone intercept) |
 | model/ | the Verilog-A model of lna_core and tank_bank |
 | layout/ | `draw_core.py`, which draws lna_core and tank_bank, the device test cells, `merge_fingers.py` for the merged extraction, and the plot script |
 | signoff/ | the configurations (`rfid_lna.toml` for every row, `core.toml` for the drawn blocks), the copy of the locked limits and the list of open items |

@@ -7,10 +7,11 @@ steps a 4-bit MIM bank on the tank while a peak detector, two track-and-holds an
 comparator keep the code that gives the largest 920 MHz level, so the tank ends up centred on the
 carrier at every corner. The code then stays put until the next reset.
 
-The IP needs three inductors and the mixer on the board or elsewhere on the die: Lg from the 50 ohm
-port to `rfin`, Ls from `ls` to ground, and Ld from `vdd` to `ld`. Every figure below was
-simulated with Lg 22 nH (Q 30), Ls 3.3 nH (Q 15), Ld 8 nH (Q 8) and a mixer input of 2 kohm in
-parallel with 150 fF on `rfout`.
+The differential variant `rfid_lna_diff`, for a reader without a balun, is described in its own
+section below. The single-ended IP needs three inductors and the mixer on the board or elsewhere on
+the die: Lg from the 50 ohm port to `rfin`, Ls from `ls` to ground, and Ld from `vdd` to `ld`.
+Every figure below was simulated with Lg 22 nH (Q 30), Ls 3.3 nH (Q 15), Ld 8 nH (Q 8) and a mixer
+input of 2 kohm in parallel with 150 fF on `rfout`.
 
 ## Block diagram
 
@@ -258,6 +259,95 @@ These figures come from `make datasheet` (benches `cal_no_tone` and `cal_no_cloc
 
 The slow corner uses the kit's ss_100C_1v60 and ss_n40C_1v60 Liberty, and the fast one
 ff_n40C_1v95. Both are pessimistic for the 1.7 to 1.9 V supply of the IP.
+
+## Differential variant
+
+`rfid_lna_diff` serves a reader without a balun, fed from a balanced source such as a dipole's
+feed or a differential coupler. It contains two lna_core halves, a tank_bank on each tank node, one
+code_mux driving both banks, a detector on both halves (`peak_det_diff`), its own level amplifier
+(`level_amp_diff`, about 1.5 times the gain of `level_amp` at the same no-signal output), and the
+same track-and-holds, preamplifier, comparator and search as `rfid_lna`. Each half is matched to
+50 ohm by its own Lg and Ls, so the differential input is 100 ohm. The search and its timing are
+those of the single-ended IP.
+
+```
+ port_p --Lg_p-- rfin_p -- lna_core p -- ld_p --Ld_p-- vdd     tank_bank p on ld_p
+ port_n --Lg_n-- rfin_n -- lna_core n -- ld_n --Ld_n-- vdd     tank_bank n on ld_n
+          ls_p --Ls_p-- vss    ls_n --Ls_n-- vss               both banks driven by one code_mux
+ rfout_p, rfout_n -> mixer input, 2 kohm || 150 fF on each side to vss
+ ld_p, ld_n -> peak_det_diff -> level_amp_diff -> two track_holds -> preamp -> strongarm -> search
+```
+
+### Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| rfin_p, rfin_n | input | RF inputs after the external Lg of each half, DC-blocked on chip |
+| ls_p, ls_n | inout | sources of each half's M1, to its external Ls |
+| ld_p, ld_n | inout | tank nodes, to the external Ld pair |
+| rfout_p, rfout_n | output | to the differential mixer input, AC-coupled |
+| en, rst_n, clk, cal_bypass, code_in[3:0], code[3:0], done | | as in `rfid_lna` |
+
+### Board parts
+
+Each half takes Lg 22 nH (Q 30), Ls 3.3 nH (Q 15) and Ld 8 nH (Q 8), as the single-ended IP. The
+mixer input is 2 kohm in parallel with 150 fF on each side to vss. One code serves both halves, so
+the two tanks must match: Ld_p and Ld_n must be a pair matched within 1%, or one centre-tapped
+differential inductor. At 1% the phase between the halves is about 3.7 degrees. At 2% the
+common-mode rejection, balance and phase rows are missed (17.8 dB, 0.64 dB and 7.4 degrees at tt).
+
+### Performance
+
+| figure | bound (own row) | tt | worst | at | bench |
+|---|---|---|---|---|---|
+| differential gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.62 dB | 22.55 dB | ss_hot | `cal_diff` |
+| tone gain of the whole circuit after done | | 23.62 dB | 22.51 dB | ss_hot | `cal_diff` |
+| noise figure, balanced 100 ohm source | at most 3.5 dB | 1.93 dB | 3.01 dB | ss_hot | `rf_diff` |
+| Sdd11, 910 to 930 MHz, all 16 codes | at most -10 dB | -23.25 dB | -11.97 dB | ss_hot | `rf_diff` |
+| tank centre after calibration, worse half | within 3% | 0.75% (code 7) | 0.90% | ss_hot | `cal_diff` |
+| detector margin | at least 10.8 mV | 29.03 mV | 16.10 mV | ss_hot | `cal_diff` |
+| calibration done after reset release | at most 2 us | 1.6252 us | 1.6253 us | ss_cold | `cal_diff` |
+| supply current after done | at most 4.4 mA at tt | 6.51 mA, missed | | | `cal_diff` |
+| common-mode rejection at 920 MHz | at least 20 dB | 23.82 dB | 23.76 dB | ss_cold | `rf_diff` |
+| gain between the halves, all codes | at most 0.5 dB | 0.32 dB | 0.32 dB | tt | `rf_diff` |
+| phase between the halves from 180 degrees, all codes | at most 5 degrees | 3.68 degrees | 3.71 degrees | ss_cold | `rf_diff` |
+| mu of the differential two-port, 0.1 to 5 GHz, all codes | at least 1 | 1.0016 | 1.0013 | ss_hot | `rf_diff` |
+
+Every figure comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on a fresh clone of
+commit df035e4, with lna_core and tank_bank extracted and the other blocks on the schematic, as
+for the single-ended IP. The supply current after done is 5.03 mA at ss_cold, 5.24 mA at ss_hot,
+8.09 mA at ff_cold and 8.28 mA at ff_hot.
+
+| corner | found code | centre, p half | centre, n half | margin | highest held level |
+|---|---|---|---|---|---|
+| tt | 7 | 922.18 MHz | 926.90 MHz | 29.03 mV | 0.431 V |
+| ss_cold | 3 | 913.16 MHz | 917.84 MHz | 34.24 mV | 0.404 V |
+| ss_hot | 2 | 923.51 MHz | 928.25 MHz | 16.10 mV | 0.353 V |
+| ff_cold | 14 | 917.10 MHz | 921.77 MHz | 31.98 mV | 0.488 V |
+| ff_hot | 14 | 917.29 MHz | 921.97 MHz | 22.01 mV | 0.421 V |
+
+Every figure is the worse of Ld_n 1% above and 1% below Ld_p (`rf_diff`), or comes with Ld_n 1%
+below Ld_p (`cal_diff`). The balanced source is two 50 ohm resistors driven in antiphase, with
+-25 dBm available in all (50.3 mV of differential EMF), so each half sees -28 dBm. Common-mode
+rejection is the differential gain over the gain from the mean of the two input voltages to the
+differential output. It reads 6 dB below the mixed-mode ratio Sdd21 over Sdc21. mu is that of the
+differential two-port, from the four-port with 50 ohm on every port through scikit-rf's mixed-mode
+conversion.
+
+The supply current misses the specification's 4.4 mA, because each half is the single-ended core
+at its full current. The row stands open in signoff/pending, and a core at half the current per
+half is the next step.
+
+The search keeps the code nearest the carrier at every corner, and at each of ten fixed mismatch
+seeds at tt, where the worse half sits 0.74 to 0.76% off and the margin is 28.3 to 29.7 mV
+(`make diff-cases`). A common-mode carrier 6 dB below each half's share, in antiphase with the
+tone on the p line, leaves the found code at 7 with a margin of 45.2 mV at tt (`make diff-cases`).
+
+![Differential gain and Sdd11 at every code](diff_gain_sdd11.png)
+
+The plot comes from the datasheet's own `sweep_diff` run at tt on commit df035e4, with equal
+halves (`make datasheet`).
 
 ## Layout
 

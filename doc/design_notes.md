@@ -205,6 +205,11 @@ at every corner and crossing. The decision threshold's sigma over 20 seeds of `m
 1.80 mV against the aim of 1.4 mV for the decision chain, after one design of the preamplifier,
 and stands in `signoff/pending` (Decision chain, below).
 
+The differential variant meets every row of its own at the five corners except `diff_idd`: it
+draws 6.51 mA after done at tt against the specification's 4.4 mA, because each half is the
+single-ended core at its full current. The row stands in `signoff/pending` with that figure. No
+attempt at a core of half the current is recorded yet (Differential variant, below).
+
 ## Budgets missed
 
 Some budgets of the plan are missed, though the rows that they serve are met:
@@ -502,6 +507,164 @@ bound at the two ff crossings on 1.7 V (8.50 and 8.02 mV), where a far code land
 carrier and is held 0.1 to 0.3 mV above code 13, inside the threshold's spread, so the search
 keeps code 13 (0.49 to 0.52%), and codes 14 and 15 stay spare.
 
+## Differential variant
+
+`rfid_lna_diff` is the same IP for a reader without a balun. Two lna_core halves, each matched to
+50 ohm by its own board Lg and Ls, take a balanced 100 ohm source, and a tank_bank on each tank
+node takes the one code from the one code_mux. `peak_det_diff` has a follower on each half into
+one `vdet`, and `level_amp_diff`, the two holds, the preamplifier, the StrongARM and the search
+follow as in `rfid_lna`. Its benches are `cal_diff` (the search on a balanced -25 dBm carrier, 50.3
+mV of differential EMF, with Ld_n 1% below Ld_p) and `rf_diff` (AC and noise into the mixer loads
+at every code, with Ld_n 1% above and below Ld_p). Both run in CI at the five corners.
+
+### Detector on both halves
+
+A balanced carrier leaves each half at -28 dBm. With two followers into one `vdet` the larger of
+the two antiphase sines charges `vdet`, so the detector sees one half's amplitude, and the two
+followers sharing one bleed act as one follower with half the bleed. We measured that first with
+the single-ended `cal` bench on a scratch copy, with 25.15 mV of EMF and the vdet bleed at half its
+current (w=0.42, l=2.1, which measured 0.52 to 0.53 of the vref bleed; l=2 gave only about half
+the length's share):
+
+| corner | code | margin | highest held level |
+|---|---|---|---|
+| ff_hot | 13 | 12.04 mV | 0.417 V |
+| ff, 85 C, 1.7 V, res and cap low | 13 | 9.59 mV | 0.334 V |
+| ff, 85 C, 1.7 V, res and cap high | 2 | 8.38 mV | 0.327 V |
+
+That is what the review expected (12.1, 9.6 and 8.6 mV). The first cut of `rfid_lna_diff`, with the
+two followers, one bleed and the single-ended `level_amp`, did a little better than this proxy but
+missed the 10.8 mV bound at ss_hot, where the detector is deepest in its square-law range:
+
+| corner | first cut: code | first cut: margin |
+|---|---|---|
+| tt | 7 | 19.21 mV |
+| ss_cold | 3 | 20.38 mV |
+| ss_hot | 2 | 10.35 mV |
+| ff_cold | 14 | 22.76 mV |
+| ff_hot | 14 | 15.60 mV |
+| ff, 85 C, 1.7 V, res and cap low | 14 | 12.51 mV |
+| ff, 85 C, 1.7 V, res and cap high | 2 | 10.71 mV |
+
+Each is one `signoff sim signoff/rfid_lna.toml cal_diff --corner C --samples 0` on commit 0d1f874
+(the crossings through a generated configuration, as `make crossings` builds it).
+
+Two changes fixed it. `peak_det_diff` now gives each follower a bleed of its own, and the vref
+side has two bleeds and a follower four times the unit, so that each follower runs at the
+single-ended density and the no-signal difference vdet less vref stays within 1 mV of
+`peak_det`'s (-28.0 mV at tt for both). `level_amp_diff` keeps `level_amp`'s pair and tail, with a
+2.6 kohm load for 1.2 kohm and an output sink that takes an eighth of the tail back out, so that
+the no-signal output stays within 13 mV of `level_amp`'s at every corner while the gain rises 1.5
+to 1.75 times at the levels the search sees:
+
+| corner | no-signal output, level_amp and level_amp_diff | small-signal gain, level_amp and level_amp_diff |
+|---|---|---|
+| tt | 175 and 170 mV | 1.63 and 2.32 |
+| ss_cold | 129 and 126 mV | 1.70 and 2.64 |
+| ss_hot | 184 and 187 mV | 1.59 and 2.43 |
+| ff_cold | 160 and 147 mV | 1.59 and 2.09 |
+| ff_hot | 209 and 202 mV | 1.43 and 1.86 |
+
+These come from DC and AC runs of the detector and the amplifier alone, with signoff's own
+`.spiceinit`.
+
+`cal_diff` with both changes, on commit 3bea190, gave the figures below. CI's run of df035e4 gave
+the same at the five corners, and the crossings were run outside CI:
+
+| corner | code | worse half's centre error | margin | highest held level | gain | done |
+|---|---|---|---|---|---|---|
+| tt | 7 | 0.75% | 29.03 mV | 0.431 V | 23.62 dB | 1.6252 us |
+| ss_cold | 3 | 0.74% | 34.24 mV | 0.404 V | 23.16 dB | 1.6253 us |
+| ss_hot | 2 | 0.90% | 16.10 mV | 0.353 V | 22.55 dB | 1.6253 us |
+| ff_cold | 14 | 0.32% | 31.98 mV | 0.488 V | 23.75 dB | 1.6252 us |
+| ff_hot | 14 | 0.30% | 22.01 mV | 0.421 V | 23.44 dB | 1.6252 us |
+| ff, 85 C, 1.7 V, res and cap low | 14 | 0.28% | 18.08 mV | 0.346 V | 23.30 dB | 1.6252 us |
+| ff, 85 C, 1.7 V, res and cap high | 2 | 1.03% | 15.15 mV | 0.323 V | 22.91 dB | 1.6252 us |
+| ss, -40 C, 1.7 V, res and cap low | 14 | 0.31% | 30.51 mV | 0.438 V | 23.40 dB | 1.6253 us |
+
+The least margin is 4.3 mV above the bound, so no 10 ps check was needed. At ss_hot and at the
+crossing with passives high the search keeps code 2 where code 3 has the nearest differential
+centre, because their held levels differ by 0.1 mV. The highest held level plus the
+preamplifier's 0.5 mV kick stays at 0.44 V at the ss, -40 C crossing, under the StrongARM's 0.5 V.
+The n half, with the smaller Ld, always sits farther from the carrier (926.9 against 922.2 MHz at
+tt).
+
+### Recorded cases
+
+`make diff-cases` runs three cases at tt outside CI, on commit ccf7775 (the circuit of 3bea190):
+
+- **Ten mismatch seeds of `cal_diff`.** Every seed locks code 7, the code nearest the carrier, with
+  the worse half 0.735 to 0.759% off and margins of 28.25 to 29.69 mV (sigma 0.48 mV). The highest
+  held level moves from 0.394 to 0.466 V from seed to seed, and the supply current after done reads
+  6.22 to 6.99 mA. The ten runs took 47 CPU-minutes with the other two cases, 11 minutes with four
+  seeds at a time. Because the seeds run judges every `cal_diff` row, it ends in an error on
+  `diff_idd`, which is open.
+- **Ld_n 2% from Ld_p.** `cal_diff_ld2` (Ld_n 2% low) still locks code 7, with the worse half 1.27%
+  off and a margin of 31.53 mV. `rf_diff_ld2` (2% either side) breaks three rows, as the review
+  expected: common-mode rejection 17.77 dB (bound 20 dB), imbalance 0.64 dB (0.5 dB) and phase
+  error 7.39 degrees (5 degrees). Noise figure (1.94 dB) and Sdd11 (-23.2 dB) hold. So the
+  datasheet asks for a pair matched within 1% or one centre-tapped inductor.
+- **A common-mode carrier 6 dB below each half's share,** in antiphase with the tone on the p
+  line (`cal_diff_cm`). The n line then carries 1.5 times the balanced tone and the detector,
+  which follows the larger line, sees more. The search still locks code 7, with a margin of
+  45.24 mV and a highest held level of 0.526 V. The same deck at the ss, -40 C crossing with
+  passives low and at ff_cold (outside the make target) locked code 14 both times, with 0.553 and
+  0.628 V held. A DC sweep of the preamplifier alone shows its gain 7% down at 0.553 V at that
+  crossing (3.9 against 4.2), with its followers still in saturation, and flat to 0.65 V at
+  ff_cold.
+
+### rf_diff
+
+`rf_diff` instantiates `rfid_lna_diff` itself, with `cal_bypass` at 1 and the code on `code_in`,
+so the code reaches both banks through code_mux as in a reader. With no clock the search's outputs
+read zero at the operating point, which leaves the detector off as after done. The post script
+checks only that code_mux's outputs spell the code, and leaves each bank's wiring to the phase
+row. Every figure is the worse of Ld_n 1% high and 1% low. CI's figures, from its run of df035e4:
+
+| corner | code | noise figure | Sdd11 | common-mode rejection | imbalance | phase error | mu |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 1.93 dB | -23.25 dB | 23.82 dB | 0.32 dB | 3.68 degrees | 1.0016 |
+| ss_cold | 2 | 1.88 dB | -15.14 dB | 23.76 dB | 0.25 dB | 3.71 degrees | 1.0014 |
+| ss_hot | 2 | 3.01 dB | -11.97 dB | 23.79 dB | 0.25 dB | 3.69 degrees | 1.0013 |
+| ff_cold | 14 | 1.24 dB | -12.06 dB | 23.76 dB | 0.32 dB | 3.70 degrees | 1.0021 |
+| ff_hot | 14 | 1.93 dB | -13.38 dB | 23.87 dB | 0.32 dB | 3.65 degrees | 1.0020 |
+
+The noise figure is that of a 100 ohm balanced source. ngspice refers `inoise` to one volt of the
+driving source, which here is half the differential EMF, so the script scales it by two before it
+removes both source resistors' share and restores it at 290 K. A known-answer case in
+`tests/test_balanced.py` (a differential shunt resistor) checks this at 27 and 85 C. Common-mode
+rejection is the differential gain over the gain from the mean of the two input voltages to the
+differential output, both as voltage ratios, at the code of highest differential gain. It reads
+6 dB under the mixed-mode ratio Sdd21 over Sdc21 of the same halves, and the worst over all codes
+is printed beside it. Differential mu comes from the four-port with 50 ohm on every port, through
+scikit-rf's `se2gmm` with the ports in the order port_p, port_n, rfout_p, rfout_n.
+
+The planted fault `bank_bits_swapped` swaps bits 1 and 2 of bank n in the top netlist.
+`rf_diff` runs to the end on it and reads a phase error of 12.6 to 16.4 degrees at every code where
+the two bits differ, and an imbalance of 1.22 dB.
+
+### Supply current
+
+Each half is the single-ended lna_core at its full current, so the variant draws 6.51 mA after
+done at tt (5.03 mA at ss_cold, 5.24 mA at ss_hot, 8.09 mA at ff_cold and 8.28 mA at ff_hot),
+over the specification's 4.4 mA. `diff_idd` keeps that bound and is listed in signoff/pending. A
+core at about half the current per half, re-matched to 50 ohm by its own width and Ce with its own
+board Lg and Ls, is the next step. Both halves name the core on one line each of
+`rfid_lna_diff.sp`, so it can be swapped there.
+
+### Failures met in the variant
+
+| failure | cause | fix |
+|---|---|---|
+| margin 10.35 mV at ss_hot and 10.71 mV at the ff, 85 C, 1.7 V crossing with passives high | each half sees 3 dB less tone, and the detector follows one half | `level_amp_diff` at about 1.5 times the gain |
+| `vdet` sat about 32 mV above `vref` with no tone | two followers sharing one bleed each ran at half the single-ended density, which behind the new amplifier would lift every held level about 80 mV | a bleed per follower, with the vref side doubled to match |
+| the first `level_amp_diff` gave only 1.19 to 1.26 times the gain | a high-po resistor of l=6 is 1.66 kohm, not 1.5 times l=4, and the pair's output device shunts a larger load, most at ff, hot | a load of l=10 and a sink of an eighth of the tail |
+| a wider sink lowered the gain and the no-signal level | each step of sink width cost 3 to 5% of gain at a fixed load | a narrow sink at the edge of saturation |
+| quick benches of the amplifier gave other figures than signoff | without `set ngbehavior=hsa` ngspice bins a multi-finger device on its total width, and the preamplifier's netlist fails to load | `SPICE_USERINIT_DIR` pointed at a signoff run's `spice/` folder |
+| a second `rfid_lna_diff` in one deck stopped ngspice with a segmentation fault | two instances of the search's d_cosim model in one run ("Duplicate value 1 in cm_irreversible()") | `rf_diff` takes its four-port from the same instance, re-terminated by `alter`; listed in signoff/pending, cause not investigated |
+| negative mu in the first `rf_diff` | the drive sources of the two lines were written the wrong way round | turned round |
+| `.noise` in `rf_diff` gave no spectra | `onoise_spectrum` and `inoise_spectrum` were not in `.save` | saved |
+
 ## Model
 
 `model/rfid_lna.va` holds lna_core and tank_bank as their equations: Cin into the gate, Ct from
@@ -639,6 +802,13 @@ flip-flops.
 | one `cal_en_late` run at tt, the same | 199 s beside 78959cd's 413 s | the same command |
 | whole CI run after the cheaper `cal` runs | 61.7 CPU-minutes, 10 min 0 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of a77f203 with an empty HOME, user plus system time |
 | the same, with the shared folder beside it | 70.8 CPU-minutes, 10 min 56 s of wall time on 8 cores | the same command on a fresh clone of 3a7e0ce, same figures |
+| one `cal_diff` run at tt, first cut of the detector | 191 s, alone on the machine | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal_diff --corner tt --samples 0`, user time |
+| one `cal_diff` run, level_amp_diff | 196 to 237 s over the five corners and four crossings | the same command, user time, three runs side by side |
+| one `rf_diff` run | 14 to 17 s, and 43 s at ff_cold | the same command for `rf_diff`, user plus system time. At ff_cold every operating point needs gmin stepping |
+| `tests/test_rf_diff_fault.py` | 16 s | one `rf_diff` run at tt on the patched copy |
+| one `sweep_diff` run | 8.8 s | `signoff sim benches/datasheet.toml sweep_diff --corner tt`, user plus system time |
+| `make -k -j3 diff-cases` | 47 CPU-minutes, 11 min of wall time | `/usr/bin/time`, user plus system time, ten seeds four at a time beside the two other cases |
+| whole CI run with the differential variant | 88.6 CPU-minutes, 14 min 19 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of df035e4 with an empty HOME and a read-only copy of the shared folder beside it, user plus system time |
 
 Ending the `cal` transients 275 ns after done saved about a quarter of each run, and the level
 amplifier and preamplifier gave some of it back. CI then took 140 CPU-minutes. On another machine
@@ -693,19 +863,31 @@ and gave the same figures in 70.8 CPU-minutes (4184 s user and 64 s system) and 
 two cores of this machine CI would take 31 to 36 minutes, and on two cores three times slower
 about 95 to 107 minutes, inside CI's 2 hours.
 
+The differential variant adds five `cal_diff` runs, five `rf_diff` runs, the planted fault's five
+`rf_diff` runs and the fault test. `.ci/run` on a fresh clone of df035e4, with a read-only copy of
+the shared folder beside it, took 88.6 CPU-minutes (5237 s user and 77 s system) and 14 min 19 s
+of wall time on 8 cores. `signoff/core.toml` ended in SIGNOFF PASS, and `signoff/rfid_lna.toml`
+in SIGNOFF OPEN, with `diff_idd` the only row missed and listed in signoff/pending. Every planted
+fault was caught. On two cores of this machine CI would take about 45 minutes, and on two cores
+three times slower about 2 hours and 15 minutes, which is past CI's 2 hours. The seeds, the 2%
+case and the common-mode case already run outside CI, so the next saving must come from the
+`cal`-type runs themselves.
+
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
 
-| bench | longest run in CI | minutes |
-|---|---|---|
-| `cal` (5 corners, 10 seeds) | 175 s | 30 |
-| `cal_en_late` | 207 s | 30 |
-| `cal_ld_high` | 174 s | 30 |
-| `rf` | 7 s | 10 |
-| `model` | 11 s | 10 |
-| `logic` | 6 s | 10 |
-| `flow` | 105 s | 15 |
-| `bank_step` and `core_s11` (`signoff/core.toml`) | 3 s | 10 |
+| bench | longest run in CI of a77f203 | longest run in CI of df035e4 | minutes |
+|---|---|---|---|
+| `cal` (5 corners, 10 seeds) | 175 s | 187 s | 30 |
+| `cal_en_late` | 207 s | 214 s | 30 |
+| `cal_ld_high` | 174 s | 191 s | 30 |
+| `cal_diff` | | 238 s | 30 |
+| `rf` | 7 s | 8 s | 10 |
+| `rf_diff` | | 49 s | 10 |
+| `model` | 11 s | 15 s | 10 |
+| `logic` | 6 s | 6 s | 10 |
+| `flow` | 105 s | 103 s | 15 |
+| `bank_step` and `core_s11` (`signoff/core.toml`) | 3 s | | 10 |
 
 The wall times are read from the file times of each run's folder. A machine three times slower
-and as busy would take about 10 minutes for the longest `cal_en_late` run.
+and as busy would take about 12 minutes for the longest `cal_diff` run, well inside its 30.
