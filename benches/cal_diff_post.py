@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.cal_post import (CARRIER, CODES, BankMismatch, check_bank, held_levels, print_after_done, print_margin,
-                              search_end)
+from benches.cal_post import CARRIER, BankMismatch, check_bank, print_after_done, print_margin, search_end
 from meas import pick, raw, rf, tank
 
 
@@ -36,13 +35,7 @@ def main(folder):
     print(f"centre_err_pct = {worst_error:.3f}")
 
     # differential tank of every code
-    levels = held_levels(time, tran["v(xdut.strobe)"], tran["v(xdut.trk_a)"], tran["v(xdut.trk_b)"],
-                         tran["v(xdut.vhold_a)"], tran["v(xdut.vhold_b)"], supply, release, done)
-    centres = []
-    for step in range(CODES):
-        sweep = raw.read(folder / f"cal_code_{step}.raw").plot("AC")
-        centres.append(tank.centre(sweep["frequency"], sweep["v(ld_p)"] - sweep["v(ld_n)"]))
-    print_margin(levels, centres, code)
+    print_margin(folder, tran, supply, release, done, code, lambda sweep: sweep["v(ld_p)"] - sweep["v(ld_n)"])
 
 
 if __name__ == "__main__":

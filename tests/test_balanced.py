@@ -8,20 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from case_runs import run_case
 from meas import balanced, pick, raw, rf
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
 def shunt_run(tmp_path_factory):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("shunt")
-    shutil.copy(CASES / "balanced_shunt.sp", folder)
-    subprocess.run(["ngspice", "-b", "balanced_shunt.sp"], cwd=folder, check=True, capture_output=True, timeout=120)
-    return folder
+    return run_case(tmp_path_factory, "balanced_shunt.sp")
 
 
 @pytest.mark.parametrize("temp_c", [27, 85])

@@ -1,14 +1,11 @@
 import math
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from case_runs import run_case
 from meas import pick, raw, rf, tank
 
-CASES = Path(__file__).parent / "cases"
 
 # values typed into rlc_tank.sp
 L, R_SERIES, C, R_SHUNT, RS = 6e-9, 4.335, 4.911e-12, 1e3, 50.0
@@ -25,12 +22,7 @@ def zero_susceptance():
 
 @pytest.fixture(scope="module")
 def tank_run(tmp_path_factory):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("tank")
-    shutil.copy(CASES / "rlc_tank.sp", folder)
-    subprocess.run(["ngspice", "-b", "rlc_tank.sp"], cwd=folder, check=True, capture_output=True, timeout=120)
-    return folder
+    return run_case(tmp_path_factory, "rlc_tank.sp")
 
 
 def test_centre_is_zero_susceptance(tank_run):
