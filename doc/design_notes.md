@@ -522,9 +522,8 @@ at every code, with Ld_n 1% above and below Ld_p). Both run in CI at the five co
 A balanced carrier leaves each half at -28 dBm. With two followers into one `vdet` the larger of
 the two antiphase sines charges `vdet`, so the detector sees one half's amplitude, and the two
 followers sharing one bleed act as one follower with half the bleed. We measured that first with
-the single-ended `cal` bench on a scratch copy, with 25.15 mV of EMF and the vdet bleed at half its
-current (w=0.42, l=2.1, which measured 0.52 to 0.53 of the vref bleed; l=2 gave only about half
-the length's share):
+the single-ended `cal` bench on a scratch copy, with 25.15 mV of EMF and the vdet bleed at about
+half its current (l=2.1 for l=1, which carried 0.52 to 0.53 of the vref bleed's current):
 
 | corner | code | margin | highest held level |
 |---|---|---|---|
@@ -640,8 +639,8 @@ is printed beside it. Differential mu comes from the four-port with 50 ohm on ev
 scikit-rf's `se2gmm` with the ports in the order port_p, port_n, rfout_p, rfout_n.
 
 The planted fault `bank_bits_swapped` swaps bits 1 and 2 of bank n in the top netlist.
-`rf_diff` runs to the end on it and reads a phase error of 12.6 to 16.4 degrees at every code where
-the two bits differ, and an imbalance of 1.22 dB.
+`rf_diff` at tt runs to the end on it and reads a phase error of 12.6 to 16.4 degrees at every code
+where the two bits differ, and an imbalance of 1.22 dB.
 
 ### Supply current
 
@@ -661,7 +660,7 @@ board Lg and Ls, is the next step. Both halves name the core on one line each of
 | the first `level_amp_diff` gave only 1.19 to 1.26 times the gain | a high-po resistor of l=6 is 1.66 kohm, not 1.5 times l=4, and the pair's output device shunts a larger load, most at ff, hot | a load of l=10 and a sink of an eighth of the tail |
 | a wider sink lowered the gain and the no-signal level | each step of sink width cost 3 to 5% of gain at a fixed load | a narrow sink at the edge of saturation |
 | quick benches of the amplifier gave other figures than signoff | without `set ngbehavior=hsa` ngspice bins a multi-finger device on its total width, and the preamplifier's netlist fails to load | `SPICE_USERINIT_DIR` pointed at a signoff run's `spice/` folder |
-| a second `rfid_lna_diff` in one deck stopped ngspice with a segmentation fault | two instances of the search's d_cosim model in one run ("Duplicate value 1 in cm_irreversible()") | `rf_diff` takes its four-port from the same instance, re-terminated by `alter`; listed in signoff/pending, cause not investigated |
+| a second `rfid_lna_diff` in one deck stopped ngspice with a segmentation fault | two instances of the search's d_cosim model in one run ("Duplicate value 1 in cm_irreversible()") | `rf_diff` takes its four-port from the same instance, re-terminated by `alter`. It is listed in signoff/pending, and the cause was not investigated |
 | negative mu in the first `rf_diff` | the drive sources of the two lines were written the wrong way round | turned round |
 | `.noise` in `rf_diff` gave no spectra | `onoise_spectrum` and `inoise_spectrum` were not in `.save` | saved |
 
