@@ -293,9 +293,10 @@ those of the single-ended IP.
 
 Each half takes Lg 22 nH (Q 30), Ls 3.3 nH (Q 15) and Ld 8 nH (Q 8), as the single-ended IP. The
 mixer input is 2 kohm in parallel with 150 fF on each side to vss. One code serves both halves, so
-the two tanks must match: Ld_p and Ld_n must be a pair matched within 1%, or one centre-tapped
-differential inductor. At 1% the phase between the halves is about 3.7 degrees. At 2% the
-common-mode rejection, balance and phase rows are missed (17.8 dB, 0.64 dB and 7.4 degrees at tt).
+Ld_p and Ld_n must be a pair matched within 1%, or one centre-tapped differential inductor. At 1%
+the phase between the halves is about 3.7 degrees. At 2% the common-mode rejection, balance and
+phase rows are missed (17.8 dB, 0.64 dB and 7.4 degrees at tt, `make diff-cases` on commit
+ccf7775).
 
 ### Performance
 
@@ -340,9 +341,10 @@ at its full current. The row stands open in signoff/pending, and a core at half 
 half is the next step.
 
 The search keeps the code nearest the carrier at every corner, and at each of ten fixed mismatch
-seeds at tt, where the worse half sits 0.74 to 0.76% off and the margin is 28.3 to 29.7 mV
-(`make diff-cases`). A common-mode carrier 6 dB below each half's share, in antiphase with the
-tone on the p line, leaves the found code at 7 with a margin of 45.2 mV at tt (`make diff-cases`).
+seeds at tt, where the worse half sits 0.74 to 0.76% off and the margin is 28.3 to 29.7 mV. A
+common-mode carrier 6 dB below each half's share, in antiphase with the tone on the p line, leaves
+the found code at 7 with a margin of 45.2 mV at tt. Both come from `make diff-cases` on commit
+ccf7775.
 
 ![Differential gain and Sdd11 at every code](diff_gain_sdd11.png)
 
