@@ -808,6 +808,7 @@ flip-flops.
 | one `sweep_diff` run | 8.8 s | `signoff sim benches/datasheet.toml sweep_diff --corner tt`, user plus system time |
 | `make -k -j3 diff-cases` | 47 CPU-minutes, 11 min of wall time | `/usr/bin/time`, user plus system time, ten seeds four at a time beside the two other cases |
 | whole CI run with the differential variant | 88.6 CPU-minutes, 14 min 19 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of df035e4 with an empty HOME and a read-only copy of the shared folder beside it, user plus system time |
+| the same, after `rf_diff` stopped writing an unread plot and the post scripts shared their code | 73.5 CPU-minutes, 12 min 1 s of wall time on 8 cores | the same command on a fresh clone of fbcaaae, with the same figures to the last digit. The 17% less CPU time than df035e4 is mostly the machine's speed from run to run |
 
 Ending the `cal` transients 275 ns after done saved about a quarter of each run, and the level
 amplifier and preamplifier gave some of it back. CI then took 140 CPU-minutes. On another machine
@@ -864,13 +865,14 @@ about 95 to 107 minutes, inside CI's 2 hours.
 
 The differential variant adds five `cal_diff` runs, five `rf_diff` runs, the planted fault's five
 `rf_diff` runs and the fault test. `.ci/run` on a fresh clone of df035e4, with a read-only copy of
-the shared folder beside it, took 88.6 CPU-minutes (5237 s user and 77 s system) and 14 min 19 s
-of wall time on 8 cores. `signoff/core.toml` ended in SIGNOFF PASS, and `signoff/rfid_lna.toml`
-in SIGNOFF OPEN, with `diff_idd` the only row missed and listed in signoff/pending. Every planted
-fault was caught. On two cores of this machine CI would take about 45 minutes, and on two cores
-three times slower about 2 hours and 15 minutes, which is past CI's 2 hours. The seeds, the 2%
-case and the common-mode case already run outside CI, so the next saving must come from the
-`cal`-type runs themselves.
+the shared folder beside it, took 88.6 CPU-minutes (5237 s user and 77 s system) and 14 min 19 s of
+wall time on 8 cores. `signoff/core.toml` ended in SIGNOFF PASS, and `signoff/rfid_lna.toml` in
+SIGNOFF OPEN, with `diff_idd` the only row missed and listed in signoff/pending. Every planted
+fault was caught. CI's run of fbcaaae gave the same figures in 73.5 CPU-minutes and 12 min 1 s,
+with the longest `cal_diff` run at 200 s. On two cores of this machine CI would take about 45
+minutes, and on two cores three times slower about 2 hours and 15 minutes, which is past CI's 2
+hours. The seeds, the 2% case and the common-mode case already run outside CI, so the next saving
+must come from the `cal`-type runs themselves.
 
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
