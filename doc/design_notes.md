@@ -869,10 +869,10 @@ the shared folder beside it, took 88.6 CPU-minutes (5237 s user and 77 s system)
 wall time on 8 cores. `signoff/core.toml` ended in SIGNOFF PASS, and `signoff/rfid_lna.toml` in
 SIGNOFF OPEN, with `diff_idd` the only row missed and listed in signoff/pending. Every planted
 fault was caught. CI's run of fbcaaae gave the same figures in 73.5 CPU-minutes and 12 min 1 s,
-with the longest `cal_diff` run at 200 s. On two cores of this machine CI would take about 45
-minutes, and on two cores three times slower about 2 hours and 15 minutes, which is past CI's 2
-hours. The seeds, the 2% case and the common-mode case already run outside CI, so the next saving
-must come from the `cal`-type runs themselves.
+with the longest `cal_diff` run at 200 s. On two cores of this machine CI would take 37 to 45
+minutes, and on two cores three times slower 1 hour 50 minutes to 2 hours 15 minutes, at or past
+CI's 2 hours. The seeds, the 2% case and the common-mode case already run outside CI, so the next
+saving must come from the `cal`-type runs themselves.
 
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
