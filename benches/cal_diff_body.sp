@@ -61,11 +61,13 @@ cpin4 done 0 20f
 + v(xdut.y0) v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.vdet) v(xdut.vref) v(xdut.vhold_a) v(xdut.vhold_b)
 + v(xdut.cmp) v(xdut.strobe) v(xdut.trk_a) v(xdut.trk_b) v(xdut.vamp)
 
-* The run ends 175 ns after done, as in cal.
+* KLU as in cal, which breaks .noise; this deck runs none.
 .option klu
 
 .control
 set num_threads=1
+
+* The run ends 175 ns after done, as in cal.
 tran 20p 2.1u 0 20p
 write cal_tran.raw
 

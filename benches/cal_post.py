@@ -140,12 +140,12 @@ def print_after_done(time, output, port, supply_current, done, script):
     print(f"idd_done_ma = {-mean_after(time, supply_current, start) * 1e3:.4f}")
 
 
-def print_margin(folder, tran, supply, release, done, code, impedance):
+def print_margin(folder, tran, time, supply, release, done, code, impedance):
     """Each code's centre and held level, and the found code's margin over the far codes.
 
     impedance gives the tank's impedance from one code's sweep, written as cal_code_N.raw.
     """
-    levels = held_levels(np.abs(tran["time"]), tran["v(xdut.strobe)"], tran["v(xdut.trk_a)"], tran["v(xdut.trk_b)"],
+    levels = held_levels(time, tran["v(xdut.strobe)"], tran["v(xdut.trk_a)"], tran["v(xdut.trk_b)"],
                          tran["v(xdut.vhold_a)"], tran["v(xdut.vhold_b)"], supply, release, done)
     centres = []
     for step in range(CODES):
@@ -181,7 +181,7 @@ def main(folder):
     print(f"peak_mhz = {tank.peak(probe['frequency'], probe['v(ld)']) / 1e6:.3f}")
     print(f"centre_err_pct = {abs(centre / CARRIER - 1) * 100:.3f}")
 
-    print_margin(folder, tran, supply, release, done, code, lambda sweep: sweep["v(ld)"])
+    print_margin(folder, tran, time, supply, release, done, code, lambda sweep: sweep["v(ld)"])
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.cal_post import code_from, mean_after, rising_edge, tone_amplitude
-from meas import raw, rf
+from meas import balanced, raw, rf
 
 CARRIER = 920e6
 TAIL = 500e-9
@@ -34,23 +34,12 @@ def transient(folder):
         print(f"tone_gain_db = {20 * np.log10(tone_amplitude(time, tran['v(rfout)'], CARRIER, start) / tone):.3f}")
 
 
-def sweep(folder):
+def best_code(folder, pattern, transfer):
+    """The code of highest gain at the carrier over a sweep bench's raw files, printed with its gain."""
     best, best_gain = None, -np.inf
     for code in range(CODES):
-        ac = raw.read(folder / f"sweep_{code}.raw").plot("AC")
-        gain = abs(rf.value_at(ac["frequency"], ac["v(rfout)"] / ac["v(port)"], CARRIER))
-        if gain > best_gain:
-            best, best_gain = code, gain
-    print(f"best_code = {best}")
-    print(f"gain_best_db = {20 * np.log10(best_gain):.3f}")
-
-
-def sweep_diff(folder):
-    best, best_gain = None, -np.inf
-    for code in range(CODES):
-        ac = raw.read(folder / f"sweep_diff_{code}.raw").plot("AC")
-        ratio = (ac["v(rfout_p)"] - ac["v(rfout_n)"]) / (ac["v(port_p)"] - ac["v(port_n)"])
-        gain = abs(rf.value_at(ac["frequency"], ratio, CARRIER))
+        ac = raw.read(folder / pattern.format(code=code)).plot("AC")
+        gain = abs(rf.value_at(ac["frequency"], transfer(ac), CARRIER))
         if gain > best_gain:
             best, best_gain = code, gain
     print(f"best_code = {best}")
@@ -61,9 +50,10 @@ def main(folder):
     if (folder / "cal_tran.raw").is_file():
         transient(folder)
     elif (folder / "sweep_0.raw").is_file():
-        sweep(folder)
+        best_code(folder, "sweep_{code}.raw", lambda ac: ac["v(rfout)"] / ac["v(port)"])
     elif (folder / "sweep_diff_0.raw").is_file():
-        sweep_diff(folder)
+        best_code(folder, "sweep_diff_{code}.raw",
+                  lambda ac: balanced.differential_gain(ac["v(port_p)"], ac["v(port_n)"], ac["v(rfout_p)"], ac["v(rfout_n)"]))
     else:
         sys.exit(f"datasheet_post: {folder} holds neither a transient nor a sweep")
 

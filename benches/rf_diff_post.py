@@ -114,8 +114,9 @@ def main():
     print(f"cm_rejection_db = {cm[best_code]:.2f}")
     print(f"cm_rejection_all_db = {pick.worst(cm, 'min')[1]:.2f}")
     print(f"imbalance_db = {pick.worst(imbalance, 'max')[1]:.3f}")
-    print(f"phase_error_deg = {pick.worst(phase_error, 'max')[1]:.2f}")
-    print(f"phase_error_code = {pick.worst(phase_error, 'max')[0]}")
+    phase_code, phase_worst = pick.worst(phase_error, "max")
+    print(f"phase_error_deg = {phase_worst:.2f}")
+    print(f"phase_error_code = {phase_code}")
     print(f"mu_min = {pick.worst(mu, 'min')[1]:.4f}")
     return 0
 

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import raw, rf  # noqa: E402
+from meas import balanced, raw, rf  # noqa: E402
 
 SCRIPT = "doc/plots.py"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -66,9 +66,9 @@ def single_ended(ac):
 
 
 def differential(ac):
-    port = ac["v(port_p)"] - ac["v(port_n)"]
-    gain = (ac["v(rfout_p)"] - ac["v(rfout_n)"]) / port
-    return 20 * np.log10(np.abs(gain)), rf.s11_db(port, DIFF_EMF)
+    ports = ac["v(port_p)"], ac["v(port_n)"]
+    gain = balanced.differential_gain(*ports, ac["v(rfout_p)"], ac["v(rfout_n)"])
+    return 20 * np.log10(np.abs(gain)), balanced.sdd11_db(*ports, DIFF_EMF)
 
 
 def gain_and_match(sweep_folder):
