@@ -159,8 +159,8 @@ step. The two inductors Ld_p and Ld_n must match within 1% (or be one centre-tap
 because one code serves both tanks. At 2% the common-mode, balance and phase rows are missed
 (`make diff-cases`). Ten mismatch seeds of `cal_diff` at tt all lock the code nearest the carrier,
 with margins of 28.3 to 29.7 mV, and a common-mode carrier 6 dB below each half's share leaves the
-search on the same code (`make diff-cases`, design notes). One `cal_diff` run costs about 4
-CPU-minutes and one `rf_diff` run 14 to 43 CPU-seconds.
+search on the same code (`make diff-cases`, design notes). One `cal_diff` run costs 196 to 237
+CPU-seconds and one `rf_diff` run 14 to 43, measured with `/usr/bin/time` (design notes, CPU time).
 
 ## Use
 

@@ -294,7 +294,7 @@ those of the single-ended IP.
 Each half takes Lg 22 nH (Q 30), Ls 3.3 nH (Q 15) and Ld 8 nH (Q 8), as the single-ended IP. The
 mixer input is 2 kohm in parallel with 150 fF on each side to vss. One code serves both halves, so
 Ld_p and Ld_n must be a pair matched within 1%, or one centre-tapped differential inductor. At 1%
-the phase between the halves is about 3.7 degrees. At 2% the common-mode rejection, balance and
+the phase between the halves is about 3.7 degrees (CI's `rf_diff` runs of df035e4). At 2% the common-mode rejection, balance and
 phase rows are missed (17.8 dB, 0.64 dB and 7.4 degrees at tt, `make diff-cases` on commit
 ccf7775).
 
