@@ -809,6 +809,7 @@ flip-flops.
 | `make -k -j3 diff-cases` | 47 CPU-minutes, 11 min of wall time | `/usr/bin/time`, user plus system time, ten seeds four at a time beside the two other cases |
 | whole CI run with the differential variant | 88.6 CPU-minutes, 14 min 19 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of df035e4 with an empty HOME and a read-only copy of the shared folder beside it, user plus system time |
 | the same, after `rf_diff` stopped writing an unread plot and the post scripts shared their code | 73.5 CPU-minutes, 12 min 1 s of wall time on 8 cores | the same command on a fresh clone of fbcaaae, with the same figures to the last digit. The 17% less CPU time than df035e4 is mostly the machine's speed from run to run |
+| the same, after the posts called the balanced module and shared the best-code pick | 93.4 CPU-minutes, 16 min 0 s of wall time on 8 cores | the same command on a fresh clone of 1790393, with the same figures to the last digit. The spread of the three runs (73.5 to 93.4 CPU-minutes) is the machine's speed from run to run |
 
 Ending the `cal` transients 275 ns after done saved about a quarter of each run, and the level
 amplifier and preamplifier gave some of it back. CI then took 140 CPU-minutes. On another machine
@@ -868,11 +869,11 @@ The differential variant adds five `cal_diff` runs, five `rf_diff` runs, the pla
 the shared folder beside it, took 88.6 CPU-minutes (5237 s user and 77 s system) and 14 min 19 s of
 wall time on 8 cores. `signoff/core.toml` ended in SIGNOFF PASS, and `signoff/rfid_lna.toml` in
 SIGNOFF OPEN, with `diff_idd` the only row missed and listed in signoff/pending. Every planted
-fault was caught. CI's run of fbcaaae gave the same figures in 73.5 CPU-minutes and 12 min 1 s,
-with the longest `cal_diff` run at 200 s. On two cores of this machine CI would take 37 to 45
-minutes, and on two cores three times slower 1 hour 50 minutes to 2 hours 15 minutes, at or past
-CI's 2 hours. The seeds, the 2% case and the common-mode case already run outside CI, so the next
-saving must come from the `cal`-type runs themselves.
+fault was caught. CI's runs of fbcaaae and 1790393 gave the same figures in 73.5 and 93.4 CPU-
+minutes (12 min 1 s and 16 min 0 s), with the longest `cal_diff` run at 200 and 274 s. On two cores
+of this machine CI would take 37 to 47 minutes, and on two cores three times slower 1 hour 50
+minutes to 2 hours 20 minutes, at or past CI's 2 hours. The seeds, the 2% case and the common-mode
+case already run outside CI, so the next saving must come from the `cal`-type runs themselves.
 
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
@@ -891,4 +892,5 @@ where eight runs shared the eight cores, and 30 minutes for every `cal`-type run
 | `bank_step` and `core_s11` (`signoff/core.toml`) | 3 s | | 10 |
 
 The wall times are read from the file times of each run's folder. A machine three times slower
-and as busy would take about 12 minutes for the longest `cal_diff` run, well inside its 30.
+and as busy would take about 14 minutes for the longest `cal_diff` run (274 s in CI's run of
+1790393), inside its 30.
