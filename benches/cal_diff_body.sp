@@ -44,8 +44,9 @@ iprobe_n 0 ld_n dc 0 ac 0
 
 xdut vdd 0 rfin_p rfin_n ls_p ls_n ld_p ld_n rfout_p rfout_n en rst_n clk cal_bypass
 + code_in0 code_in1 code_in2 code_in3 code0 code1 code2 code3 done rfid_lna_diff
-xboard_p vdd 0 port_p rfin_p ls_p ld_p board
-xboard_n vdd 0 port_n rfin_n ls_n ld_n board ld_scale={1 - ld_mismatch}
+xboard_p vdd 0 port_p rfin_p ls_p ld_p board lg={lg_half_value}
+xboard_n vdd 0 port_n rfin_n ls_n ld_n board lg={lg_half_value} lg_scale={1 - ld_mismatch/2}
++ ld_scale={1 - ld_mismatch}
 xmixer_p rfout_p 0 mixer_load
 xmixer_n rfout_n 0 mixer_load
 

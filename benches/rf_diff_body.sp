@@ -3,6 +3,7 @@
 .include ../circuits/board.sp
 .param vdd=1.8
 .param ld_n_scale=1
+.param lg_n_scale=1
 .csparam supply={vdd}
 .csparam ld_mismatch={ld_mismatch}
 
@@ -37,8 +38,8 @@ Vline_n line_n emf_n dc 0 ac 0
 Rsource_p line_p port_p 50
 Rsource_n line_n port_n 50
 
-xboard_p vdd 0 port_p rfin_p ls_p ld_p board
-xboard_n vdd 0 port_n rfin_n ls_n ld_n board ld_scale={ld_n_scale}
+xboard_p vdd 0 port_p rfin_p ls_p ld_p board lg={lg_half_value}
+xboard_n vdd 0 port_n rfin_n ls_n ld_n board lg={lg_half_value} lg_scale={lg_n_scale} ld_scale={ld_n_scale}
 xdut vdd 0 rfin_p rfin_n ls_p ls_n ld_p ld_n rfout_p rfout_n en rst_n clk cal_bypass
 + code_in0 code_in1 code_in2 code_in3 code0 code1 code2 code3 done rfid_lna_diff
 
@@ -62,14 +63,17 @@ set num_threads=1
 set filetype=binary
 set wr_singlescale
 
-* Ld_n 1% either side of Ld_p, into the mixer loads
+* Ld_n 1% and Lg_n 0.5% either side of Ld_p and Lg_p, into the mixer loads
 foreach side high low
   strcmp other $side high
   let scale = 1 + ld_mismatch
+  let gate_scale = 1 + ld_mismatch / 2
   if $other ne 0
     let scale = 1 - ld_mismatch
+    let gate_scale = 1 - ld_mismatch / 2
   end
   alterparam ld_n_scale = $&scale
+  alterparam lg_n_scale = $&gate_scale
   reset
 
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -107,6 +111,7 @@ end
 
 * equal halves from here on
 alterparam ld_n_scale = 1
+alterparam lg_n_scale = 1
 reset
 
 * four-port with 50 ohm on every port, mixer loads off, each port driven in turn

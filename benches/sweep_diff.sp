@@ -25,8 +25,8 @@ rsource_n emf_n port_n 50
 
 xdut vdd 0 rfin_p rfin_n ls_p ls_n ld_p ld_n rfout_p rfout_n en rst_n clk cal_bypass
 + code_in0 code_in1 code_in2 code_in3 code0 code1 code2 code3 done rfid_lna_diff
-xboard_p vdd 0 port_p rfin_p ls_p ld_p board
-xboard_n vdd 0 port_n rfin_n ls_n ld_n board
+xboard_p vdd 0 port_p rfin_p ls_p ld_p board lg={lg_half_value}
+xboard_n vdd 0 port_n rfin_n ls_n ld_n board lg={lg_half_value}
 xmixer_p rfout_p 0 mixer_load
 xmixer_n rfout_n 0 mixer_load
 

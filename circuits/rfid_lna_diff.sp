@@ -1,5 +1,5 @@
 * rfid_lna_diff
-.include lna_core.sp
+.include lna_core_half.sp
 .include tank_bank.sp
 .include code_mux.sp
 .include peak_det_diff.sp
@@ -12,9 +12,9 @@
 .subckt rfid_lna_diff vdd vss rfin_p rfin_n ls_p ls_n ld_p ld_n rfout_p rfout_n en rst_n clk cal_bypass
 + code_in0 code_in1 code_in2 code_in3 code0 code1 code2 code3 done
 
-* signal halves
-xcore_p vdd vss rfin_p ls_p ld_p rfout_p en fast vbn lna_core
-xcore_n vdd vss rfin_n ls_n ld_n rfout_n en fast vbn_n lna_core
+* signal halves on one reference
+xcore_p vdd vss rfin_p ls_p ld_p rfout_p en fast vbn lna_core_half
+xcore_n vdd vss rfin_n ls_n ld_n rfout_n en fast vbn lna_core_half
 xbank_p vdd vss ld_p y0 y1 y2 y3 tank_bank
 xbank_n vdd vss ld_n y0 y1 y2 y3 tank_bank
 xmux vdd vss cal_bypass code0 code1 code2 code3 code_in0 code_in1 code_in2 code_in3 y0 y1 y2 y3 code_mux
