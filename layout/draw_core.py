@@ -31,6 +31,18 @@ GATE_BAR = 0.37
 TAP_GAP = 0.4
 TAP_HEIGHT = 0.47
 
+# sizes of the two cores, MIM sides and resistor lengths in um
+CORES = {
+    "lna_core": {
+        "m1_fingers": 40, "m2_fingers": 20, "ce_side": 23.4, "cin_side": 30.0, "cin_units": 6,
+        "rref1": 3.95, "rref2": 5.5,
+    },
+    "lna_core_half": {
+        "m1_fingers": 40, "m2_fingers": 20, "ce_side": 20.0, "cin_side": 26.8, "cin_units": 6,
+        "rref1": 8.6, "rref2": 13.6,
+    },
+}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -554,15 +566,16 @@ def tank_bank(layout):
     return sheet
 
 
-# lna_core
+# lna_core and lna_core_half
 
 MIM_GAP = 1.0
 PLATE = 0.2
 LARGE_UNIT = 30.0
-CE_SIDE = 23.4
 # width of the M1 row with its dummies and gate straps, which Ce spans at its drawn size
 ROW_SPAN = 23.4
 CBN_SIDE = 20.0
+# width of each finger of M1 and M2
+FINGER = 2.0
 # other met3 keeps 1.2 um from a bottom plate (capm grown by 0.14), so routing starts this far from a capm
 PLATE_CLEAR = 1.4
 
@@ -655,17 +668,19 @@ def bias_device(sheet, bias, row_y, kind, width, fingers, gate_net, source_net, 
     return device
 
 
-def lna_core(layout):
-    sheet = Sheet(layout, "lna_core")
+def lna_core(layout, name, m1_fingers, m2_fingers, ce_side, cin_side, cin_units, rref1, rref2):
+    sheet = Sheet(layout, name)
 
-    # input DC block, six units on one bottom plate (g1) under one top sheet (rfin)
-    cin_x = [1.0, 1.0 + LARGE_UNIT + MIM_GAP]
-    cin_y = [1.0 + row * (LARGE_UNIT + MIM_GAP) for row in range(3)]
+    # input DC block, units in two columns on one bottom plate (g1) under one top sheet (rfin)
+    if cin_units % 2:
+        raise ValueError("Cin is drawn in two columns of equal units")
+    cin_x = [1.0, 1.0 + cin_side + MIM_GAP]
+    cin_y = [1.0 + row * (cin_side + MIM_GAP) for row in range(cin_units // 2)]
     for x in cin_x:
         for y in cin_y:
-            mim(sheet, x, y, LARGE_UNIT, LARGE_UNIT, PLATE)
-    cin_right = cin_x[1] + LARGE_UNIT
-    cin_top = cin_y[2] + LARGE_UNIT
+            mim(sheet, x, y, cin_side, cin_side, PLATE)
+    cin_right = cin_x[1] + cin_side
+    cin_top = cin_y[-1] + cin_side
     sheet.rect("met3", 0.8, 0.8, cin_right + 1.4, cin_top + PLATE)
     rfin = sheet.rect("met4", 1.0, 1.0, cin_right, cin_top)
     sheet.label("met4", "rfin", rfin.x0 + 2.0, rfin.cy)
@@ -673,25 +688,25 @@ def lna_core(layout):
     # Ce under M1, gate (top) and source (bottom plate) straps meet it from above
     ce_x = snap(cin_right + PLATE + PLATE_CLEAR + 1.6)
     ce_y = 1.0
-    ce = mim(sheet, ce_x, ce_y, CE_SIDE, CE_SIDE, PLATE)
+    ce = mim(sheet, ce_x, ce_y, ce_side, ce_side, PLATE)
     sheet.label("met3", "ls", ce["bottom"].cx, ce["bottom"].y0 + 1.0)
-    link = via(sheet, cin_right + 0.5, ce_y, cin_right + 1.3, ce_y + CE_SIDE, "met3", "met4")
-    sheet.rect("met4", link.x0, ce_y, ce_x, ce_y + CE_SIDE)
+    link = via(sheet, cin_right + 0.5, ce_y, cin_right + 1.3, ce_y + ce_side, "met3", "met4")
+    sheet.rect("met4", link.x0, ce_y, ce_x, ce_y + ce_side)
 
-    # M1, 40 fingers of 2 um fed from both ends, and a shorted dummy finger beyond each end
-    m1_width = 40 * 0.44 + 0.29
-    span = max(CE_SIDE, ROW_SPAN)
+    # M1 fed from both ends, and a shorted dummy finger beyond each end
+    m1_width = m1_fingers * 0.44 + 0.29
+    span = max(ce_side, ROW_SPAN)
     centre = ce_x + span / 2
     m1_x = snap(centre - m1_width / 2)
-    m1_y = snap(ce_y + CE_SIDE + 0.14 + 1.2 + 0.85)
-    m1 = nfet(sheet, m1_x, m1_y, 80, 40, gate="both")
+    m1_y = snap(ce_y + ce_side + 0.14 + 1.2 + 0.85)
+    m1 = nfet(sheet, m1_x, m1_y, m1_fingers * FINGER, m1_fingers, gate="both")
     source, drain, tap_m1 = m1["s"], m1["d"], m1["b"]
     for side in (-1, 1):
         dummy_x = m1_x - 0.27 - 0.73 if side < 0 else m1["box"].x1 + 0.27
-        dummy = nfet(sheet, dummy_x, m1_y, 2, 1, gate="both", body=False)
+        dummy = nfet(sheet, dummy_x, m1_y, FINGER, 1, gate="both", body=False)
         sheet.rect("met1", dummy_x, dummy["gates"][0].y0, dummy_x + 0.73, tap_m1.y1)
         sheet.rect("met1", min(dummy_x, tap_m1.x0), tap_m1.y0, max(dummy_x + 0.73, tap_m1.x1), tap_m1.y1)
-        sheet.rect("nsdm", min(dummy_x, m1_x), m1_y - 0.125, max(dummy_x + 0.73, m1_x), m1_y + 2.125)
+        sheet.rect("nsdm", min(dummy_x, m1_x), m1_y - 0.125, max(dummy_x + 0.73, m1_x), m1_y + FINGER + 0.125)
 
     # source bar to the bottom plate of Ce over the full width
     via(sheet, source.x0, source.y0, source.x1, source.y1, "met2", "met3")
@@ -699,12 +714,12 @@ def lna_core(layout):
 
     # gate bars to met4 straps left and right of the row, down onto the top plate of Ce
     straps = {}
-    sheet.rect("met4", ce_x, ce_y + CE_SIDE - 1.0, ce_x + span, ce_y + CE_SIDE)
+    sheet.rect("met4", ce_x, ce_y + ce_side - 1.0, ce_x + span, ce_y + ce_side)
     for side in (-1, 1):
         strap_x = ce_x + 0.8 if side < 0 else ce_x + span - 0.8
         straps[side] = strap_x
         top_bar = m1["gates"][1]
-        sheet.rect("met4", strap_x - 0.8, ce_y + CE_SIDE - 1.0, strap_x + 0.8, top_bar.y1 + 0.3)
+        sheet.rect("met4", strap_x - 0.8, ce_y + ce_side - 1.0, strap_x + 0.8, top_bar.y1 + 0.3)
         for bar in m1["gates"]:
             inner = bar.x0 + 2.05 if side < 0 else bar.x1 - 2.05
             pad = (bar.x0 + 0.05, inner) if side < 0 else (inner, bar.x1 - 0.05)
@@ -713,11 +728,11 @@ def lna_core(layout):
             via(sheet, strap_x - 0.7, bar.cy - 0.4, strap_x + 0.7, bar.cy + 0.4, "met2", "met4")
 
     # M2 in its own row, drain bar of M1 up to its source bar
-    m2_width = 20 * 0.44 + 0.29
+    m2_width = m2_fingers * 0.44 + 0.29
     m2_x = snap(centre - m2_width / 2)
     m2_y = snap(tap_m1.y1 + 0.06 + 0.4 + 0.62)
-    m2 = nfet(sheet, m2_x, m2_y, 40, 20)
-    for index in range(5):
+    m2 = nfet(sheet, m2_x, m2_y, m2_fingers * FINGER, m2_fingers)
+    for index in range(int((m2_width - 0.6) // 2.0) + 1):
         x = m2_x + 0.6 + index * 2.0
         sheet.rect("met2", x - 0.3, drain.y0, x + 0.3, m2["s"].y1)
     tap_m2 = m2["b"]
@@ -786,7 +801,7 @@ def lna_core(layout):
     bias.cursor = rb["box"].x1 + 1.0
 
     # Rref1 (top to cg) and Rref2 (cg to vbn), heads at both ends
-    for length, low_net, high_net in ((3.95, "top", "cg"), (5.5, "cg", "vbn")):
+    for length, low_net, high_net in ((rref1, "top", "cg"), (rref2, "cg", "vbn")):
         resistor = res_high_po(sheet, snap(bias.cursor + 0.5), row_y + 2.1, 0.69, length)
         low, high = resistor["a"], resistor["b"]
         bias.riser(low.cx, low.cy, low_net, "met1")
@@ -937,7 +952,8 @@ def main():
     if arguments.devices:
         sheets = device_cells(layout)
     else:
-        sheets = {"lna_core": lna_core(layout), "tank_bank": tank_bank(layout)}
+        sheets = {name: lna_core(layout, name, **sizes) for name, sizes in CORES.items()}
+        sheets["tank_bank"] = tank_bank(layout)
     for sheet in sheets.values():
         print(write(layout, sheet, arguments.out))
 
