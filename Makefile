@@ -1,6 +1,7 @@
 # vio-tuned-rfid-lna
 CONFIG := signoff/rfid_lna.toml
 CORE := signoff/core.toml
+DRAWN := lna_core lna_core_half tank_bank
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
@@ -16,16 +17,17 @@ $(STAMP): requirements.txt
 logic:
 	$(MAKE) -C logic
 
-# lna_core and tank_bank into build/gds, from the script
+# lna_core, lna_core_half and tank_bank into build/gds, from the script
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py
 
-# lna_core and tank_bank as Magic extracts them, with each transistor's fingers merged into one
-# device, for the benches of $(CONFIG)
+# the drawn blocks as Magic extracts them, with each transistor's fingers merged into one device,
+# for the benches of $(CONFIG)
 extracted: layout
-	signoff extract $(CORE) lna_core tank_bank
-	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice -o build/extracted/merged/lna_core.spice
-	$(PYTHON) layout/merge_fingers.py build/extracted/tank_bank.spice -o build/extracted/merged/tank_bank.spice
+	signoff extract $(CORE) $(DRAWN)
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice -o build/extracted/merged/$$cell.spice || exit 1; \
+	done
 
 # one device of each kind, drawn by the same primitives, through DRC and LVS
 devices:
@@ -33,7 +35,7 @@ devices:
 	signoff run layout/devices/devices.toml --only drc,lvs --out build/devices
 
 plots: layout
-	$(KLAYOUT_PYTHON) layout/plot_layout.py lna_core tank_bank
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(DRAWN)
 
 logic-check:
 	$(MAKE) -C logic check
