@@ -800,7 +800,9 @@ def lna_core(layout, name, m1_fingers, m2_fingers, ce_side, cin_side, cin_units,
         bias.riser(pad.cx, pad.cy, net, "met1")
     bias.cursor = rb["box"].x1 + 1.0
 
-    # Rref1 (top to cg) and Rref2 (cg to vbn), heads at both ends
+    # Rref1 (top to cg) and Rref2 (cg to vbn), heads at both ends. Each stays one strip, because a
+    # fold would add the end resistance of another pair of heads to the reference. A long one ends
+    # under the vss plate of Ccg (Rref2 of lna_core_half at Ce 20 um), which only adds capacitance to vss.
     for length, low_net, high_net in ((rref1, "top", "cg"), (rref2, "cg", "vbn")):
         resistor = res_high_po(sheet, snap(bias.cursor + 0.5), row_y + 2.1, 0.69, length)
         low, high = resistor["a"], resistor["b"]
