@@ -23,7 +23,7 @@ def test_swapped_bank_bits_fail_on_phase(tmp_path):
     for tool in ("signoff", "ngspice", "patch"):
         if not shutil.which(tool):
             pytest.fail(f"{tool} is not installed")
-    for built in ("build/extracted/merged/lna_core.spice", "build/logic/cal_search.so"):
+    for built in ("build/extracted/merged/lna_core_half.spice", "build/logic/cal_search.so"):
         if not (ROOT / built).is_file():
             pytest.fail(f"{built} is missing; run make logic extracted first")
 
