@@ -80,18 +80,28 @@ cal-diff: $(STAMP) logic extracted model
 rf-diff: $(STAMP) extracted model
 	signoff sim $(CONFIG) rf_diff --corner tt
 
-# the variant's recorded cases outside CI: ten mismatch seeds of cal_diff at tt (seeds), Ld_n 2%
-# from Ld_p (ld2) and a common-mode tone (cm); make -k -j3 diff-cases runs the three at once
-# The seeds run judges every cal_diff row, so it ends in an error while diff_idd is open.
+# the variant's recorded cases outside CI: cal_diff and rf_diff at DIFF_SAMPLES fixed mismatch seeds
+# at tt (seeds), Ld_n 2% from Ld_p (ld2) and a common-mode tone (cm); make -k -j3 diff-cases runs
+# the three at once, and DIFF_JOBS sets the seeds run's cores
+# The seeds run still writes its table when a row misses, then fails with signoff's status.
 DIFF_CASES := benches/diff_cases.toml
-DIFF_seeds := cal_diff
+DIFF_SAMPLES ?= 10
+DIFF_JOBS ?= 4
+DIFF_seeds := cal_diff rf_diff
 DIFF_ld2 := cal_diff_ld2 rf_diff_ld2
 DIFF_cm := cal_diff_cm
 diff-cases: build/diff_cases/seeds.log build/diff_cases/ld2.log build/diff_cases/cm.log
 
+build/diff_cases/seeds.log: $(STAMP) logic extracted model FORCE
+	mkdir -p build/diff_cases
+	signoff sim $(DIFF_CASES) $(DIFF_seeds) --corner tt --samples $(DIFF_SAMPLES) -j $(DIFF_JOBS) \
+	    --out build/diff_cases/seeds > $@ 2>&1; status=$$?; cat $@; \
+	$(PYTHON) -m benches.diff_cases_table build/diff_cases/seeds/spec --out build/diff_cases/seeds.md \
+	    && exit $$status
+
 build/diff_cases/%.log: $(STAMP) logic extracted model FORCE
 	mkdir -p build/diff_cases
-	signoff sim $(DIFF_CASES) $(DIFF_$*) --corner tt $(if $(filter seeds,$*),-j 4) \
+	signoff sim $(DIFF_CASES) $(DIFF_$*) --corner tt \
 	    --out build/diff_cases/$* > $@ 2>&1 || { cat $@; exit 1; }
 	cat $@
 

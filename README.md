@@ -175,7 +175,7 @@ CPU-seconds and one `rf_diff` run 14 to 43, measured with `/usr/bin/time` (desig
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
 | `make cal-diff` | the differential variant calibrating at tt (`cal_diff` bench). It ends in an error on the open supply-current row |
 | `make rf-diff` | the differential variant at every code at tt (`rf_diff` bench: noise figure, Sdd11, common-mode rejection, balance, mu) |
-| `make -k -j3 diff-cases` | the variant's recorded cases at tt, outside CI: ten mismatch seeds of `cal_diff`, Ld 2% apart, and a common-mode carrier, into build/diff_cases. The seeds run ends in an error on the open supply-current row |
+| `make -k -j3 diff-cases` | the variant's recorded cases at tt, outside CI: `cal_diff` and `rf_diff` at ten mismatch seeds (`DIFF_SAMPLES=2` for fewer), Ld 2% apart, and a common-mode carrier, into build/diff_cases. build/diff_cases/seeds.md holds each seed's supply current after done, gain imbalance and phase error, and names the seeds over 4.4 mA |
 | `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
