@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings logic logic-check logic-bench flow model iip3-transistors datasheet test meas clean FORCE
+.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings logic logic-check logic-bench flow logic-power model iip3-transistors datasheet test meas clean FORCE
 
 all: cal
 
@@ -46,6 +46,15 @@ logic-bench:
 
 # stock OpenROAD flow on the search, routed and timed at the slow and fast corners
 flow:
+	logic/flow.sh build/flow
+
+# the routed search's supply current from report_power at the slow, typical and fast Liberty, during
+# the search and after done with the clock running, into build/logic_power/summary.md
+FLOW_ODB := build/flow/results/sky130hd/cal_search/base/6_final.odb
+logic-power: $(FLOW_ODB)
+	$(PYTHON) -m benches.logic_power --odb $(FLOW_ODB) --out build/logic_power
+
+$(FLOW_ODB): logic/cal_search.sv logic/flow/config.mk logic/flow/cal_search.sdc logic/flow/padding.tcl
 	logic/flow.sh build/flow
 
 # the Verilog-A model, compiled for ngspice

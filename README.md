@@ -182,6 +182,7 @@ CPU-seconds and one `rf_diff` run 14 to 43, measured with `/usr/bin/time` (desig
 | `make iip3-transistors` | the transistors' own two-tone IIP3 beside the model's at tt and ss_hot, or at `CORNER`, outside CI (about 10 CPU-minutes a corner) |
 | `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
 | `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |
+| `make logic-power` | the routed search's supply current from OpenROAD's `report_power` at the slow, typical and fast Liberty, during the search and after done with the clock running, with the activities named, into build/logic_power/summary.md |
 | `make -j4 datasheet` | the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep of each top) and its plots, from those and from the last `signoff run` |
 
 Both `make` and `make test` install the Python packages that they import (requirements.txt).
