@@ -54,7 +54,6 @@ STATES = {
             " while the clock tree and every flop's clock pin toggle twice a clock",
 }
 
-
 # report_power's groups, by the names of the table
 GROUPS = {"total": "Total", "clock tree": "Clock", "flops": "Sequential", "logic": "Combinational"}
 
