@@ -179,7 +179,7 @@ CPU-seconds and one `rf_diff` run 14 to 43, measured with `/usr/bin/time` (desig
 | `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
-| `make iip3-transistors` | the transistors' own two-tone IIP3 beside the model's at tt and ss_hot, or at `CORNER`, outside CI (about 10 CPU-minutes a corner) |
+| `make -j2 iip3-transistors` | the transistors' own two-tone IIP3 beside the model's, and that of the variant's two halves on transistors against -12 dBm, at tt and ss_hot or at `CORNER`, outside CI (the benches print 2.5 and 5.3 CPU-minutes a corner) |
 | `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
 | `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |
 | `make logic-power` | the routed search's supply current from OpenROAD's `report_power` at the slow, typical and fast Liberty, during the search and after done with the clock running, with the activities named, into build/logic_power/summary.md |
