@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings logic logic-check logic-bench flow logic-power model iip3-transistors datasheet test meas clean FORCE
+.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings logic logic-check logic-bench cosim-two flow logic-power model iip3-transistors datasheet test meas clean FORCE
 
 all: cal
 
@@ -43,6 +43,11 @@ logic-check:
 # the logic bench as signoff runs it: testbench on the RTL, reset test on the synthesised netlist
 logic-bench:
 	$(PYTHON) -m benches.logic_bench --out build/logic/bench
+
+# two d_cosim instances of the search in one deck, with the same library and with a renamed copy,
+# beside a single instance; the first two crash ngspice, and only a failed single instance fails
+cosim-two: logic
+	$(PYTHON) -m benches.cosim_two
 
 # stock OpenROAD flow on the search, routed and timed at the slow and fast corners
 flow:
