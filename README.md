@@ -180,6 +180,7 @@ CPU-seconds and one `rf_diff` run 14 to 43, measured with `/usr/bin/time` (desig
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
 | `make -j2 iip3-transistors` | the transistors' own two-tone IIP3 beside the model's, and that of the variant's two halves on transistors against -12 dBm, at tt and ss_hot or at `CORNER`, outside CI (the benches print 2.5 and 5.3 CPU-minutes a corner) |
+| `make cosim-two` | two d_cosim instances of the search in one deck, once from the same library and once from a renamed copy, beside a single instance, with how each ngspice run ended. The first two crash, and only a failed single instance fails the target |
 | `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
 | `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |
 | `make logic-power` | the routed search's supply current from OpenROAD's `report_power` at the slow, typical and fast Liberty, during the search and after done with the clock running, with the activities named, into build/logic_power/summary.md |
@@ -205,8 +206,8 @@ because the differential variant's supply current (6.51 mA at tt) misses the spe
 mismatch seeds of `make samplers` is 1.80 mV with the level amplifier in the bench, against an aim
 of 1.4 mV, and stays listed. Our `detector_margin` row is set at six times that sigma (10.8 mV) and
 is met at every corner and crossing. A deck cannot hold two instances of `rfid_lna_diff`, because
-ngspice stops with a segmentation fault when it loads two of the search's d_cosim models, and this
-is listed too.
+ngspice stops with a segmentation fault when it loads two of the search's d_cosim models. This is
+a limit of the simulator, shown by the smallest decks of `make cosim-two`, and it is listed too.
 
 ## Layout of the repository
 
@@ -219,5 +220,5 @@ is listed too.
 | model/ | the Verilog-A model of lna_core and tank_bank |
 | layout/ | `draw_core.py`, which draws lna_core and tank_bank, the device test cells, `merge_fingers.py` for the merged extraction, and the plot script |
 | signoff/ | the configurations (`rfid_lna.toml` for every row, `core.toml` for the drawn blocks), the copy of the locked limits and the list of open items |
-| tests/ | pytest tests, `cases/` with the decks that they run, and `faults/` with the planted faults |
+| tests/ | pytest tests, `cases/` with the decks that they and `make cosim-two` run, and `faults/` with the planted faults |
 | doc/ | the datasheet, design review, design notes, the plots and their script |

@@ -113,6 +113,10 @@ Verilog-A model of lna_core and tank_bank, fitted at that corner to the extracte
 same bench. Every figure marked CI comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on
 a fresh clone of commit a77f203, which took 10 min of wall time on 8 cores (61.7 CPU-minutes).
 
+A deck that simulates the IP may hold only one instance of `rfid_lna` or `rfid_lna_diff`, because
+ngspice 45 stops with a segmentation fault when it loads a second d_cosim instance of the search,
+even from a renamed copy of its library (`make cosim-two`).
+
 The noise figure leaves out M1's gate, contact and source resistance, which a capacitance-only
 extraction does not see. With an estimated 5.1 ohm at the gate and 2.0 ohm at the source it reads
 3.15 dB at ss_hot (one `rf` run outside CI, kept in the design notes).
