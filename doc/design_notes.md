@@ -190,6 +190,24 @@ from the first code to the last), so the margins move by 0.64 mV at most, the co
 stay, and the gains move by 0.021 dB at most. The supply current after done, a row at tt only,
 moves by 2 to 3% at these corners with M1's current.
 
+`rf` at ss_hot and ff_cold on both, with tank_bank merged in each, gives the same picture for the
+match and the noise figure:
+
+| corner | found code | noise figure at that code, fingers and merged | S11, worst code from 910 to 930 MHz, fingers and merged | M1's drain current, fingers and merged | CPU time, fingers and merged |
+|---|---|---|---|---|---|
+| ss_hot | 2 both | 3.006 and 3.001 dB | -11.88 and -11.98 dB | 2.447 and 2.500 mA | 13.3 and 8.8 s |
+| ff_cold | 13 both | 1.222 and 1.234 dB | -12.00 and -12.07 dB | 3.929 and 3.846 mA | 22.5 and 12.0 s |
+
+These are single runs outside CI, made one at a time on 2026-12-25 on 109b8c5, of
+`signoff sim CONFIG rf --corner C` with CONFIG a copy of signoff/rfid_lna.toml. In both copies
+the `rf` deck is benches/rf.sp with an operating point added ahead of the codes, which prints the
+DC current through the board's Ld (M1's drain current). In the fingers' copy lna_core's
+`extracted` key names build/extracted/lna_core.spice, Magic's netlist as `make extracted` leaves
+it. The CPU time is user plus system time of the whole command from `/usr/bin/time`, so it
+includes signoff's own steps. M1's current moves by 2.1% either way, as the supply current after
+done does in `cal`, and the noise figure follows it by 0.005 to 0.012 dB. S11 moves by 0.1 dB at
+most, and the centres stay within 0.1 MHz.
+
 ### M3 finger width
 
 M3 keeps its two fingers of 1.525 um. The mirror ratio is set by the drain voltages (M1 at
