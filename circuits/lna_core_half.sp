@@ -2,15 +2,15 @@
 .subckt lna_core_half vdd vss rfin ls ld rfout en fast vbn
 
 * input stage
-XCin1 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block, 6 x 1.8 pF
+XCin1 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block, 6 x 1.44 pF in series with Ct
 XCin2 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
 XCin3 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
 XCin4 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
 XCin5 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
 XCin6 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
-XCe g1 ls sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ with Cgs1 and the drawn gate wiring, Ct near 1.33 pF and input Q 1.3
-XM1 mid g1 ls vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40 ad=11.6 as=12.18 pd=80 ps=84  $ wide for gm at ss_hot, Ce sets Ct
-XM2 ld cg mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=5.8 as=6.4 pd=40 ps=44  $ wide for M1 headroom
+XCe g1 ls sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ with Lg 26.5 nH, centres Sdd11 between ss_hot and ff_cold
+XM1 mid g1 ls vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40 ad=11.6 as=12.18 pd=80 ps=84  $ lna_core's width at 0.56 of its current, so Cgs keeps its share of Ct
+XM2 ld cg mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=5.8 as=6.4 pd=40 ps=44  $ as lna_core, for M1 headroom
 
 * output coupling
 XCout1 ld rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 3.6 pF, small loss into 2 kohm
@@ -22,8 +22,8 @@ XCcg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ cascode gate decoupling
 
 * mirror
 XMen top enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=16 ps=24  $ enable, small drop
-XRref1 top cg vss sky130_fd_pr__res_high_po_0p69 l=8.6  $ with Rref2 sets the 1:20 reference
-XRref2 cg vbn vss sky130_fd_pr__res_high_po_0p69 l=13.6  $ puts cg near 1.4 V for swing at ld
+XRref1 top cg vss sky130_fd_pr__res_high_po_0p69 l=8.6  $ with Rref2, M1 near 1.74 mA at tt
+XRref2 cg vbn vss sky130_fd_pr__res_high_po_0p69 l=13.6  $ puts cg near 1.42 V for swing at ld
 XM3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.05 nf=2 ad=0.44 as=0.88 pd=3.05 ps=6.1  $ 1:20 at the operating drain voltages, 2 um fingers track no better and need 30% more Iref
 XRb vbn g1 vss sky130_fd_pr__res_high_po_0p35 l=18  $ about 20 kohm, isolates the reference noise
 XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ reference decoupling
