@@ -7,8 +7,9 @@ second reading of the first working circuit, R18 to R26 from the plan for the la
 the logic's sign-off, R27 to R32 from a review of the signed-off IP, and R33 to R38 from the plan
 for the decision chain and the differential variant, with a numerical check of the ``cal`` bench.
 R30 to R32 belong to work not built yet and are added with it. R39 and R40 come from a review of
-the decision chain that ran a fresh clone's CI on another machine of the same kind, and R41 to R45
-from a review of the plan for the variant. The table keeps each fault that was found, how the
+the decision chain that ran a fresh clone's CI on another machine of the same kind, R41 to R45
+from a review of the plan for the variant, and R46 to R50 from a review of the plan for its
+half-current core. The table keeps each fault that was found, how the
 design now avoids it, and the run or test that shows it.
 
 .. list-table::
@@ -382,10 +383,8 @@ design now avoids it, and the run or test that shows it.
      - Two halves at the single-ended current draw 6.5 mA after done at tt, over the
        specification's 4.4 mA.
      - the supply-current row of the variant
-     - ``diff_idd`` keeps the specification's bound and is listed as open with its figure. A core
-       at about half the current per half, re-matched to 50 ohm, is the next design step. Both
-       halves name the core on one line each, so it can be swapped.
-     - ``cal_diff`` at tt in CI (6.51 mA), listed in signoff/pending.
+     - Both halves are now ``lna_core_half`` at about 0.56 of lna_core's current (R46 to R50).
+     - ``cal_diff`` at tt in CI (3.70 mA in CI's run of d901cbc).
    * - R44
      - Five ``cal_diff`` runs, five ``rf_diff`` runs and the fault's reruns could push CI past
        2 hours on two slower cores, and a ``cal_diff`` run with a 20-minute time-out could time
@@ -404,3 +403,47 @@ design now avoids it, and the run or test that shows it.
        bank's wiring to ``diff_phase``.
      - ``tests/test_rf_diff_fault.py`` runs ``rf_diff`` on the swapped netlist and checks that the
        post script finishes with a phase above 5 degrees.
+   * - R46
+     - Ct is mostly Ce's MIM, which moves by +11.5% and -11.1% at the cap corners. A core scaled
+       down in width raises the input Q 1.7 times, and Sdd11 misses -10 dB at ss_hot and ff_cold
+       together (about -9.2 dB at ss_hot).
+     - the Sdd11 row of the variant
+     - ``lna_core_half`` keeps lna_core's widths and cuts only the current, through longer
+       reference resistors. Ce and the board's Lg are centred between ss_hot and ff_cold on the
+       extraction (Ce 20 um, Lg 29 nH), because the drawn gate wiring adds about what 3 um of Ce
+       side would.
+     - ``rf_diff`` at every corner in CI (-11.23 dB at ss_hot and -11.44 dB at ff_cold in CI's run
+       of d901cbc), and our ``core_s11_half`` row on the drawn half alone in ``signoff/core.toml``
+       (-11.62 dB at ss_hot).
+   * - R47
+     - 0.6 of 6.51 mA leaves little room for the search's cells, which ``d_cosim`` does not
+       draw, and for the mirror's mismatch over the seeds (up to 7.4% over nominal).
+     - the supply-current row on silicon
+     - The half runs at 0.56 of lna_core's current, 3.70 mA at tt. ``make logic-power`` gives the
+       search's current from OpenROAD's power report during the search and after done, and the
+       datasheet lists it beside ``diff_idd``. The clock still runs after done, so its gate is still
+       to be built.
+     - ``cal_diff`` at tt in CI, ``make diff-cases`` (3.53 to 3.94 mA on d901cbc) and ``make
+       logic-power``.
+   * - R48
+     - Two separate mirrors put each half's own M3 and Rref mismatch into its gain, about 0.24 dB
+       sigma between the halves on top of the 0.25 to 0.32 dB from 1% of Ld, and no bench measures
+       imbalance under mismatch.
+     - the imbalance row under mismatch
+     - The halves join ``vbn``, so they differ by M1's own mismatch only. ``make diff-cases`` runs
+       ``rf_diff`` at the same ten seeds as ``cal_diff``.
+     - ``make diff-cases`` (0.32 to 0.38 dB and 4.17 to 4.28 degrees over ten seeds on d901cbc).
+   * - R49
+     - With a larger Lg, 1% of Lg mismatch turns one half by about 1 degree, and 1% of Ld alone
+       already reads 3.7 degrees of the 5 degree bound. Only Ld was varied in ``rf_diff``.
+     - the phase row with ordinary board parts
+     - ``rf_diff`` sets Lg_n 0.5% off in the same direction as Ld_n's 1%, both signs. The datasheet
+       asks for an Lg pair within 0.5% and an Ld pair within 1%.
+     - ``rf_diff`` at every corner in CI (at most 4.23 degrees in CI's run of d901cbc).
+   * - R50
+     - The plan sized Lg + Ls from Ct alone, but Cin is in series with Ct, so a half sized that way
+       resonates near 977 MHz and reads about -9.7 dB at 910 MHz at tt.
+     - the first cut's match
+     - The board's Lg is centred by simulation of the whole input loop, Cin included, and its Q of 30
+       is in every bench.
+     - ``rf_diff`` and ``core_s11_half`` at every corner in CI.

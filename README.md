@@ -41,7 +41,8 @@ junction areas and estimated wire loads). The figures below come from that run, 
 fresh clone of commit a77f203, on the five corners of the specification and ten fixed mismatch
 seeds at tt. That run ended in SIGNOFF PASS and took 61.7 CPU-minutes (10 minutes on 8 cores).
 CI's run of commit df035e4, which adds the differential variant, gave the same figures for these
-rows and took 88.6 CPU-minutes (14 minutes on 8 cores). The datasheet gives every figure at each
+rows and took 88.6 CPU-minutes (14 minutes on 8 cores), and that of d901cbc, with the variant on
+its half-current core, gave them again in 93.1 CPU-minutes (15.5 minutes on 8 cores). The datasheet gives every figure at each
 corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks
 on the schematic, which signoff's own table calls "met on the schematic" because not every block is
@@ -69,11 +70,12 @@ drawn.
 | routed search: DRC and antenna violations | none | 0 | | | stock OpenROAD flow |
 | routed search: worst slack with a 5% derate, slow and fast corners | 0 ns or more | 0.623 and 0.156 ns | hold | | stock OpenROAD flow |
 
-`signoff/core.toml` adds one row on each drawn block alone:
+`signoff/core.toml` adds one row on each drawn block alone (CI's run of d901cbc):
 
 | row | bound | worst | corner | at tt |
 |---|---|---|---|---|
 | S11 of lna_core with one fixed MIM as its tank | -11 dB or less | -12.29 dB | ss_hot | -24.80 dB |
+| S11 of lna_core_half with one fixed MIM as its tank, Lg 29 nH | -11 dB or less | -11.62 dB | ss_hot | -25.55 dB |
 | largest step of tank_bank on an 8 nH inductor | 1.5% or less | 1.37% | ss_cold | 1.33% |
 
 The tank centre is where the admittance at `ld` has no imaginary part, which is the frequency a
@@ -118,49 +120,58 @@ The layouts, made from the GDS by `make plots`:
 
 ![lna_core](doc/lna_core.png)
 
+![lna_core_half](doc/lna_core_half.png)
+
 ## Differential variant
 
 `rfid_lna_diff` is built from the same leaf cells for a reader without a balun. Each half is
-matched to 50 ohm by its own board Lg and Ls, so the balanced input is 100 ohm, and both banks take
+`lna_core_half`, lna_core's transistors at about 0.56 of its current with a smaller Ce and Cin,
+drawn by the same layout script. Both halves share one bias reference. Each is matched to 50 ohm
+by its own board Lg (29 nH) and Ls (3.3 nH), so the balanced input is 100 ohm, and both banks take
 the one code from the one code_mux. `peak_det_diff` has a follower on each half into one `vdet`,
 and `level_amp_diff` gives about 1.5 times `level_amp`'s gain at the same no-signal output,
 because a balanced -25 dBm carrier leaves each half 3 dB below the single-ended IP.
 
 ```
- port_p --Lg_p-- rfin_p -- lna_core p -- ld_p --Ld_p-- vdd     tank_bank p on ld_p
- port_n --Lg_n-- rfin_n -- lna_core n -- ld_n --Ld_n-- vdd     tank_bank n on ld_n
-          ls_p --Ls_p-- vss    ls_n --Ls_n-- vss               both banks driven by one code_mux
+ port_p --Lg_p-- rfin_p -- lna_core_half p -- ld_p --Ld_p-- vdd     tank_bank p on ld_p
+ port_n --Lg_n-- rfin_n -- lna_core_half n -- ld_n --Ld_n-- vdd     tank_bank n on ld_n
+          ls_p --Ls_p-- vss    ls_n --Ls_n-- vss                    both banks driven by one code_mux
  rfout_p, rfout_n -> mixer input, 2 kohm || 150 fF on each side to vss
  ld_p, ld_n -> peak_det_diff -> level_amp_diff -> two track_holds -> preamp -> strongarm -> search
 ```
 
 Its rows are our own and take the specification's bounds. `cal_diff` calibrates on the balanced
-carrier with Ld_n 1% below Ld_p, and `rf_diff` runs every code into the mixer loads with Ld_n 1%
-above and below Ld_p and reports the worse. The figures come from `.ci/run` on a fresh clone of
-commit df035e4, with lna_core and tank_bank extracted as above, at the five corners:
+carrier with Ld_n 1% and Lg_n 0.5% below Ld_p and Lg_p, and `rf_diff` runs every code into the
+mixer loads with Ld_n 1% and Lg_n 0.5% above and below and reports the worse. The figures come from
+`.ci/run` on a fresh clone of commit d901cbc, with lna_core_half and tank_bank extracted, at the
+five corners:
 
 | row | bound | worst | corner | at tt | bench |
 |---|---|---|---|---|---|
-| differential gain at 920 MHz after calibration | 13 dB or more | 22.55 dB | ss_hot | 23.62 dB | `cal_diff` |
-| noise figure, balanced 100 ohm source | 3.5 dB or less | 3.01 dB | ss_hot | 1.93 dB | `rf_diff` |
-| Sdd11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.97 dB | ss_hot | -23.25 dB | `rf_diff` |
-| tank centre after calibration, worse half | within 3% | 0.90% | ss_hot | 0.75% (code 7) | `cal_diff` |
-| detector margin | 10.8 mV or more | 16.10 mV | ss_hot | 29.03 mV | `cal_diff` |
+| differential gain at 920 MHz after calibration | 13 dB or more | 22.14 dB | ss_hot | 23.48 dB | `cal_diff` |
+| noise figure, balanced 100 ohm source | 3.5 dB or less | 2.86 dB | ss_hot | 1.87 dB | `rf_diff` |
+| Sdd11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.23 dB | ss_hot | -24.65 dB | `rf_diff` |
+| tank centre after calibration, worse half | within 3% | 0.88% | ss_hot | 0.72% (code 7) | `cal_diff` |
+| detector margin | 10.8 mV or more | 15.94 mV | ss_hot | 28.78 mV | `cal_diff` |
 | calibration done after reset release | 2 us or less | 1.6253 us | ss_cold and ss_hot | 1.6252 us | `cal_diff` |
-| supply current after done | 4.4 mA or less at tt | | | 6.51 mA, missed | `cal_diff` |
-| common-mode rejection | 20 dB or more | 23.76 dB | ss_cold and ff_cold | 23.82 dB | `rf_diff` |
-| gain between the halves, all codes | 0.5 dB or less | 0.32 dB | tt | 0.32 dB | `rf_diff` |
-| phase between the halves from 180 degrees, all codes | 5 degrees or less | 3.71 degrees | ss_cold | 3.68 degrees | `rf_diff` |
+| supply current after done | 4.4 mA or less at tt | | | 3.70 mA | `cal_diff` |
+| common-mode rejection | 20 dB or more | 22.66 dB | ss_hot | 22.71 dB | `rf_diff` |
+| gain between the halves, all codes | 0.5 dB or less | 0.33 dB | ff_cold | 0.32 dB | `rf_diff` |
+| phase between the halves from 180 degrees, all codes | 5 degrees or less | 4.23 degrees | ss_hot | 4.19 degrees | `rf_diff` |
 | mu of the differential two-port, 0.1 to 5 GHz | 1 or more | 1.0013 | ss_hot | 1.0016 | `rf_diff` |
 
-The supply current is missed because each half is the single-ended core at its full current. The
-row stands open in signoff/pending, and a core at about half the current per half is the next
-step. The two inductors Ld_p and Ld_n must match within 1% (or be one centre-tapped inductor),
-because one code serves both tanks. At 2% the common-mode, balance and phase rows are missed
-(`make diff-cases`). Ten mismatch seeds of `cal_diff` at tt all lock the code nearest the carrier,
-with margins of 28.3 to 29.7 mV, and a common-mode carrier 6 dB below each half's share leaves the
-search on the same code (`make diff-cases`, design notes). One `cal_diff` run costs 196 to 237
-CPU-seconds and one `rf_diff` run 14 to 43, measured with `/usr/bin/time` (design notes, CPU time).
+The supply current leaves out the search's cells, which `d_cosim` does not draw. OpenROAD's power
+report puts them at 0.17 mA during the search and 0.15 mA after done with the clock still running
+(`make logic-power` on commit d901cbc, typical Liberty), so the chip draws about 3.85 mA at tt. The
+two inductors Ld_p and Ld_n must match within 1% (or be one centre-tapped inductor), because one
+code serves both tanks, and Lg_p and Lg_n within 0.5%. At twice those the common-mode, balance and
+phase rows are missed (`make diff-cases`). At ten mismatch seeds of `cal_diff` and `rf_diff` at
+tt the supply current after done reads 3.53 to 3.94 mA, the gain between the halves 0.32 to
+0.38 dB and the phase error 4.17 to 4.28 degrees, and a common-mode carrier 6 dB below each half's
+share leaves the search on the same code (`make diff-cases` on commit d901cbc, design notes). The
+two halves' IIP3 on transistors is -1.08 dBm at ss_hot (`make iip3-transistors`). One `cal_diff`
+run took 226 to 262 seconds of wall time in CI's run of d901cbc, where eight runs shared eight
+cores, and one `rf_diff` run 12 to 47 (design notes, CPU time).
 
 ## Use
 
@@ -173,7 +184,7 @@ CPU-seconds and one `rf_diff` run 14 to 43, measured with `/usr/bin/time` (desig
 | `make devices` | draws one device of each kind with the same script and runs DRC and LVS on them |
 | `make plots` | renders the layouts into doc/ |
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
-| `make cal-diff` | the differential variant calibrating at tt (`cal_diff` bench). It ends in an error on the open supply-current row |
+| `make cal-diff` | the differential variant calibrating at tt (`cal_diff` bench) |
 | `make rf-diff` | the differential variant at every code at tt (`rf_diff` bench: noise figure, Sdd11, common-mode rejection, balance, mu) |
 | `make -k -j3 diff-cases` | the variant's recorded cases at tt, outside CI: `cal_diff` and `rf_diff` at ten mismatch seeds (`DIFF_SAMPLES=2` for fewer), Ld 2% apart, and a common-mode carrier, into build/diff_cases. build/diff_cases/seeds.md holds each seed's supply current after done, gain imbalance and phase error, and names the seeds over 4.4 mA |
 | `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
@@ -199,15 +210,14 @@ is signed off.
 
 ## Open items
 
-`signoff/pending` lists what is still open, each with its reason. `signoff run
-signoff/core.toml` ends in SIGNOFF PASS. `signoff run signoff/rfid_lna.toml` ends in SIGNOFF OPEN,
-because the differential variant's supply current (6.51 mA at tt) misses the specification's
-4.4 mA and is listed. Every other row of both tops is met. The decision threshold's sigma over 20
-mismatch seeds of `make samplers` is 1.80 mV with the level amplifier in the bench, against an aim
-of 1.4 mV, and stays listed. Our `detector_margin` row is set at six times that sigma (10.8 mV) and
-is met at every corner and crossing. A deck cannot hold two instances of `rfid_lna_diff`, because
-ngspice stops with a segmentation fault when it loads two of the search's d_cosim models. This is
-a limit of the simulator, shown by the smallest decks of `make cosim-two`, and it is listed too.
+`signoff/pending` lists what is still open, each with its reason. `signoff run signoff/core.toml`
+and `signoff run signoff/rfid_lna.toml` both end in SIGNOFF PASS, and every row of both tops is met.
+The decision threshold's sigma over 20 mismatch seeds of `make samplers` is 1.80 mV with the level
+amplifier in the bench, against an aim of 1.4 mV, and stays listed. Our `detector_margin` row is set
+at six times that sigma (10.8 mV) and is met at every corner and crossing. A deck cannot hold two
+instances of `rfid_lna_diff`, because ngspice stops with a segmentation fault when it loads two of
+the search's d_cosim models. This is a limit of the simulator, shown by the smallest decks of `make
+cosim-two`, and it is listed too.
 
 ## Layout of the repository
 

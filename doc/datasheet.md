@@ -266,18 +266,19 @@ ff_n40C_1v95. Both are pessimistic for the 1.7 to 1.9 V supply of the IP.
 
 ## Differential variant
 
-`rfid_lna_diff` serves a reader without a balun, fed from a balanced source such as a dipole's
-feed or a differential coupler. It contains two lna_core halves, a tank_bank on each tank node, one
-code_mux driving both banks, a detector on both halves (`peak_det_diff`), its own level amplifier
-(`level_amp_diff`, about 1.5 times the gain of `level_amp` at the same no-signal output), and the
-same track-and-holds, preamplifier, comparator and search as `rfid_lna`. Each half is matched to
-50 ohm by its own Lg and Ls, so the differential input is 100 ohm. The search and its timing are
-those of the single-ended IP.
+`rfid_lna_diff` serves a reader without a balun, fed from a balanced source such as a dipole's feed
+or a differential coupler. It contains two `lna_core_half` cores on one bias reference, a tank_bank
+on each tank node, one code_mux driving both banks, a detector on both halves (`peak_det_diff`), its
+own level amplifier (`level_amp_diff`, about 1.5 times the gain of `level_amp` at the same no-signal
+output), and the same track-and-holds, preamplifier, comparator and search as `rfid_lna`.
+`lna_core_half` is lna_core with the same transistors at about 0.56 of the current and a smaller Ce
+and Cin. Each half is matched to 50 ohm by its own Lg and Ls, so the differential input is 100 ohm.
+The search and its timing are those of the single-ended IP.
 
 ```
- port_p --Lg_p-- rfin_p -- lna_core p -- ld_p --Ld_p-- vdd     tank_bank p on ld_p
- port_n --Lg_n-- rfin_n -- lna_core n -- ld_n --Ld_n-- vdd     tank_bank n on ld_n
-          ls_p --Ls_p-- vss    ls_n --Ls_n-- vss               both banks driven by one code_mux
+ port_p --Lg_p-- rfin_p -- lna_core_half p -- ld_p --Ld_p-- vdd     tank_bank p on ld_p
+ port_n --Lg_n-- rfin_n -- lna_core_half n -- ld_n --Ld_n-- vdd     tank_bank n on ld_n
+          ls_p --Ls_p-- vss    ls_n --Ls_n-- vss                    both banks driven by one code_mux
  rfout_p, rfout_n -> mixer input, 2 kohm || 150 fF on each side to vss
  ld_p, ld_n -> peak_det_diff -> level_amp_diff -> two track_holds -> preamp -> strongarm -> search
 ```
@@ -295,84 +296,99 @@ those of the single-ended IP.
 
 ### Board parts
 
-Each half takes Lg 22 nH (Q 30), Ls 3.3 nH (Q 15) and Ld 8 nH (Q 8), as the single-ended IP. The
-mixer input is 2 kohm in parallel with 150 fF on each side to vss. One code serves both halves, so
-Ld_p and Ld_n must be a pair matched within 1%, or one centre-tapped differential inductor. At 1%
-the phase between the halves is about 3.7 degrees (CI's `rf_diff` runs of df035e4). At 2% the common-mode rejection, balance and
-phase rows are missed (17.8 dB, 0.64 dB and 7.4 degrees at tt, `make diff-cases` on commit
-ccf7775).
+Each half takes Lg 29 nH (Q 30), Ls 3.3 nH (Q 15) and Ld 8 nH (Q 8). The single-ended IP keeps its
+Lg of 22 nH. The mixer input is 2 kohm in parallel with 150 fF on each side to vss. One code serves
+both halves, so Ld_p and Ld_n must be a pair matched within 1%, or one centre-tapped differential
+inductor, and Lg_p and Lg_n a pair matched within 0.5%. With Ld_n 1% and Lg_n 0.5% off in the same
+direction, the phase between the halves is at most 4.23 degrees (CI's `rf_diff` runs of d901cbc).
+With Ld_n 2% and Lg_n 1% off, the common-mode rejection, balance and phase rows are missed (16.7 dB,
+0.64 dB and 8.4 degrees at tt, `make diff-cases` on commit d901cbc).
 
 ### Performance
 
 | figure | bound (own row) | tt | worst | at | bench |
 |---|---|---|---|---|---|
-| differential gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.62 dB | 22.55 dB | ss_hot | `cal_diff` |
-| tone gain of the whole circuit after done | | 23.62 dB | 22.51 dB | ss_hot | `cal_diff` |
-| noise figure, balanced 100 ohm source | at most 3.5 dB | 1.93 dB | 3.01 dB | ss_hot | `rf_diff` |
-| Sdd11, 910 to 930 MHz, all 16 codes | at most -10 dB | -23.25 dB | -11.97 dB | ss_hot | `rf_diff` |
-| tank centre after calibration, worse half | within 3% | 0.75% (code 7) | 0.90% | ss_hot | `cal_diff` |
-| detector margin | at least 10.8 mV | 29.03 mV | 16.10 mV | ss_hot | `cal_diff` |
+| differential gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.48 dB | 22.14 dB | ss_hot | `cal_diff` |
+| tone gain of the whole circuit after done | | 23.48 dB | 22.11 dB | ss_hot | `cal_diff` |
+| noise figure, balanced 100 ohm source | at most 3.5 dB | 1.87 dB | 2.86 dB | ss_hot | `rf_diff` |
+| Sdd11, 910 to 930 MHz, all 16 codes | at most -10 dB | -24.65 dB | -11.23 dB | ss_hot | `rf_diff` |
+| tank centre after calibration, worse half | within 3% | 0.72% (code 7) | 0.88% | ss_hot | `cal_diff` |
+| detector margin | at least 10.8 mV | 28.78 mV | 15.94 mV | ss_hot | `cal_diff` |
 | calibration done after reset release | at most 2 us | 1.6252 us | 1.6253 us | ss_cold | `cal_diff` |
-| supply current after done | at most 4.4 mA at tt | 6.51 mA, missed | | | `cal_diff` |
-| common-mode rejection at 920 MHz | at least 20 dB | 23.82 dB | 23.76 dB | ss_cold | `rf_diff` |
-| gain between the halves, all codes | at most 0.5 dB | 0.32 dB | 0.32 dB | tt | `rf_diff` |
-| phase between the halves from 180 degrees, all codes | at most 5 degrees | 3.68 degrees | 3.71 degrees | ss_cold | `rf_diff` |
+| supply current after done | at most 4.4 mA at tt | 3.70 mA | | | `cal_diff` |
+| common-mode rejection at 920 MHz | at least 20 dB | 22.71 dB | 22.66 dB | ss_hot | `rf_diff` |
+| gain between the halves, all codes | at most 0.5 dB | 0.32 dB | 0.33 dB | ff_cold | `rf_diff` |
+| phase between the halves from 180 degrees, all codes | at most 5 degrees | 4.19 degrees | 4.23 degrees | ss_hot | `rf_diff` |
 | mu of the differential two-port, 0.1 to 5 GHz, all codes | at least 1 | 1.0016 | 1.0013 | ss_hot | `rf_diff` |
+| IIP3 of the two halves on transistors, balanced | at least -12 dBm | -0.13 dBm | -1.08 dBm | ss_hot | `make iip3-transistors` |
 
-Every figure comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on a fresh clone of
-commit df035e4, with lna_core and tank_bank extracted and the other blocks on the schematic, as
-for the single-ended IP. The supply current after done is 5.03 mA at ss_cold, 5.24 mA at ss_hot,
-8.09 mA at ff_cold and 8.28 mA at ff_hot.
+Every figure but the IIP3 comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on a fresh
+clone of commit d901cbc, with lna_core_half and tank_bank extracted and the other blocks on the
+schematic, as for the single-ended IP. The IIP3 comes from `make iip3-transistors` on the same
+commit, outside CI, at the code of highest gain with equal halves. The supply current after done
+is 2.85 mA at ss_cold, 3.01 mA at ss_hot, 4.57 mA at ff_cold and 4.75 mA at ff_hot.
 
 | corner | found code | centre, p half | centre, n half | margin | highest held level |
 |---|---|---|---|---|---|
-| tt | 7 | 922.18 MHz | 926.90 MHz | 29.03 mV | 0.431 V |
-| ss_cold | 3 | 913.16 MHz | 917.84 MHz | 34.24 mV | 0.404 V |
-| ss_hot | 2 | 923.51 MHz | 928.25 MHz | 16.10 mV | 0.353 V |
-| ff_cold | 14 | 917.10 MHz | 921.77 MHz | 31.98 mV | 0.488 V |
-| ff_hot | 14 | 917.29 MHz | 921.97 MHz | 22.01 mV | 0.421 V |
+| tt | 7 | 921.85 MHz | 926.58 MHz | 28.78 mV | 0.437 V |
+| ss_cold | 2 | 923.08 MHz | 927.82 MHz | 27.74 mV | 0.402 V |
+| ss_hot | 2 | 923.33 MHz | 928.07 MHz | 15.94 mV | 0.360 V |
+| ff_cold | 14 | 916.63 MHz | 921.32 MHz | 31.61 mV | 0.499 V |
+| ff_hot | 14 | 916.84 MHz | 921.54 MHz | 22.07 mV | 0.430 V |
 
-Every figure is the worse of Ld_n 1% above and 1% below Ld_p (`rf_diff`), or comes with Ld_n 1%
-below Ld_p (`cal_diff`). The balanced source is two 50 ohm resistors driven in antiphase, with
--25 dBm available in all (50.3 mV of differential EMF), so each half sees -28 dBm. Common-mode
-rejection is the differential gain over the gain from the mean of the two input voltages to the
-differential output. It reads 6 dB below the mixed-mode ratio Sdd21 over Sdc21. mu is that of the
-differential two-port, from the four-port with 50 ohm on every port through scikit-rf's mixed-mode
-conversion.
+Every figure is the worse of Ld_n 1% above and 1% below Ld_p, with Lg_n 0.5% off in the same
+direction (`rf_diff`), or comes with Ld_n 1% below Ld_p and Lg_n 0.5% below Lg_p (`cal_diff`). The
+balanced source is two 50 ohm resistors driven in antiphase, with -25 dBm available in all (50.3 mV
+of differential EMF), so each half sees -28 dBm. Common-mode rejection is the differential gain over
+the gain from the mean of the two input voltages to the differential output. It reads 6 dB below the
+mixed-mode ratio Sdd21 over Sdc21. mu is that of the differential two-port, from the four-port with
+50 ohm on every port through scikit-rf's mixed-mode conversion.
 
-The supply current misses the specification's 4.4 mA, because each half is the single-ended core
-at its full current. The row stands open in signoff/pending, and a core at half the current per
-half is the next step.
+The supply current is that of the analog blocks, because `d_cosim` draws no current for the
+search's cells. OpenROAD's power report on the routed search gives them (`make logic-power` on
+commit d901cbc, typical Liberty at 1.8 V, 10 ns clock, activities in transitions a clock):
 
-The search keeps the code nearest the carrier at every corner, and at each of ten fixed mismatch
-seeds at tt, where the worse half sits 0.74 to 0.76% off and the margin is 28.3 to 29.7 mV. A
-common-mode carrier 6 dB below each half's share, in antiphase with the tone on the p line, leaves
-the found code at 7 with a margin of 45.2 mV at tt. Both come from `make diff-cases` on commit
-ccf7775.
+| state | activity | search current |
+|---|---|---|
+| during the search | each flop at the toggle rate of its state in the search (count bit 0 once a cycle, halving per bit) | 0.174 mA |
+| after done, clock running | data static, only the clock tree and the flops' clock pins | 0.151 mA |
+
+So the chip draws about 3.85 mA after done at tt, inside the specification's 4.4 mA. The clock is
+not yet stopped after done, so the second line still counts the whole clock tree.
+
+The search keeps the code nearest the carrier at every corner. At ten fixed mismatch seeds at tt
+the supply current after done reads 3.53 to 3.94 mA, the gain between the halves 0.32 to 0.38 dB
+and the phase error 4.17 to 4.28 degrees. A common-mode carrier 6 dB below each half's share, in
+antiphase with the tone on the p line, leaves the found code at 7 with a margin of 44.4 mV at tt.
+These come from `make diff-cases` on commit d901cbc.
 
 ![Differential gain and Sdd11 at every code](diff_gain_sdd11.png)
 
-The plot comes from the datasheet's own `sweep_diff` run at tt on commit df035e4, with equal
+The plot comes from the datasheet's own `sweep_diff` run at tt on commit d901cbc, with equal
 halves (`make datasheet`).
 
 ## Layout
 
-lna_core and tank_bank are drawn by a script and pass DRC (the kit's KLayout deck and Magic's full
+lna_core, lna_core_half and tank_bank are drawn by one script and pass DRC (the kit's KLayout deck and Magic's full
 rules) and LVS in `signoff run signoff/core.toml`.
 
 | block | area | extracted wiring capacitance |
 |---|---|---|
 | lna_core | 14430 um2 | 1211 fF |
+| lna_core_half | 13327 um2 | 1085 fF |
 | tank_bank | 9104 um2 | 475 fF |
 | cal_search (stock flow) | 6400 um2 (80 by 80 um die) | |
 
-The areas and wiring come from CI's `signoff run signoff/core.toml`, which also judges two rows of
-our own on the drawn blocks alone: S11 of lna_core with one fixed MIM as its tank (-12.29 dB,
-bound -11 dB) and the largest step of tank_bank on an 8 nH inductor (1.37%, bound 1.5%).
+The areas and wiring come from CI's `signoff run signoff/core.toml` on commit d901cbc, which also
+judges three rows of our own on the drawn blocks alone: S11 of lna_core and of lna_core_half with
+one fixed MIM as the tank (-12.29 and -11.62 dB, bound -11 dB) and the largest step of tank_bank on
+an 8 nH inductor (1.37%, bound 1.5%).
 
 ![tank_bank](tank_bank.png)
 
 ![lna_core](lna_core.png)
+
+![lna_core_half](lna_core_half.png)
 
 The plots of this datasheet are made by `doc/plots.py` (`make datasheet`), the sweep from the
 datasheet's own `sweep` run and the corner, calibration and model plots from CI's run of commit

@@ -80,6 +80,7 @@ both blocks on every CI run.
 | block | area | extracted wiring | own row |
 |---|---|---|---|
 | lna_core | 14430 um2 | 1211 fF | S11 alone, one fixed MIM as its tank |
+| lna_core_half | 13327 um2 | 1085 fF | S11 alone, one fixed MIM as its tank |
 | tank_bank | 9104 um2 | 475 fF | largest step on an 8 nH inductor |
 
 ### Failures met while drawing
@@ -223,10 +224,9 @@ at every corner and crossing. The decision threshold's sigma over 20 seeds of `m
 1.80 mV against the aim of 1.4 mV for the decision chain, after one design of the preamplifier,
 and stands in `signoff/pending` (Decision chain, below).
 
-The differential variant meets every row of its own at the five corners except `diff_idd`: it
-draws 6.51 mA after done at tt against the specification's 4.4 mA, because each half is the
-single-ended core at its full current. The row stands in `signoff/pending` with that figure. No
-attempt at a core of half the current is recorded yet (Differential variant, below).
+The differential variant meets every row of its own at the five corners on the extracted
+lna_core_half, `diff_idd` included (3.70 mA after done at tt in CI's run of d901cbc). Its earlier
+6.51 mA, from two full-current lna_core halves, is kept under Differential variant, below.
 
 ## Budgets missed
 
@@ -527,8 +527,8 @@ keeps code 13 (0.49 to 0.52%), and codes 14 and 15 stay spare.
 
 ## Differential variant
 
-`rfid_lna_diff` is the same IP for a reader without a balun. Two lna_core halves, each matched to
-50 ohm by its own board Lg and Ls, take a balanced 100 ohm source, and a tank_bank on each tank
+`rfid_lna_diff` is the same IP for a reader without a balun. Two lna_core_half halves (Half-current
+core, below), each matched to 50 ohm by its own board Lg and Ls, take a balanced 100 ohm source, and a tank_bank on each tank
 node takes the one code from the one code_mux. `peak_det_diff` has a follower on each half into
 one `vdet`, and `level_amp_diff`, the two holds, the preamplifier, the StrongARM and the search
 follow as in `rfid_lna`. Its benches are `cal_diff` (the search on a balanced -25 dBm carrier, 50.3
@@ -608,27 +608,45 @@ tt).
 
 ### Recorded cases
 
-`make diff-cases` runs three cases at tt outside CI, on commit ccf7775 (the circuit of 3bea190):
+`make diff-cases` runs three cases at tt outside CI. On commit d901cbc, the circuit of the last
+CI run, the ten mismatch seeds ran `cal_diff` and `rf_diff` at the same seed, so each row of the
+table below is one draw of mismatch:
 
-- **Ten mismatch seeds of `cal_diff`.** Every seed locks code 7, the code nearest the carrier, with
-  the worse half 0.735 to 0.759% off and margins of 28.25 to 29.69 mV (sigma 0.48 mV). The highest
-  held level moves from 0.394 to 0.466 V from seed to seed, and the supply current after done reads
-  6.22 to 6.99 mA. The ten runs took 47 CPU-minutes with the other two cases, 11 minutes with four
-  seeds at a time. Because the seeds run judges every `cal_diff` row, it ends in an error on
-  `diff_idd`, which is open.
-- **Ld_n 2% from Ld_p.** `cal_diff_ld2` (Ld_n 2% low) still locks code 7, with the worse half 1.27%
-  off and a margin of 31.53 mV. `rf_diff_ld2` (2% either side) breaks three rows, as the review
-  expected: common-mode rejection 17.77 dB (bound 20 dB), imbalance 0.64 dB (0.5 dB) and phase
-  error 7.39 degrees (5 degrees). Noise figure (1.94 dB) and Sdd11 (-23.2 dB) hold. So the
-  datasheet asks for a pair matched within 1% or one centre-tapped inductor.
+| seed | supply current after done | gain between the halves | phase error |
+|---|---|---|---|
+| 1 | 3.562 mA | 0.336 dB | 4.22 degrees |
+| 2 | 3.733 mA | 0.318 dB | 4.24 degrees |
+| 3 | 3.759 mA | 0.383 dB | 4.19 degrees |
+| 4 | 3.704 mA | 0.341 dB | 4.20 degrees |
+| 5 | 3.530 mA | 0.374 dB | 4.25 degrees |
+| 6 | 3.805 mA | 0.367 dB | 4.17 degrees |
+| 7 | 3.636 mA | 0.340 dB | 4.28 degrees |
+| 8 | 3.793 mA | 0.361 dB | 4.28 degrees |
+| 9 | 3.692 mA | 0.342 dB | 4.24 degrees |
+| 10 | 3.938 mA | 0.341 dB | 4.17 degrees |
+
+No seed is over the specification's 4.4 mA, and every row of both benches is met at every seed.
+The highest, 3.94 mA, is 6.4% over the nominal 3.70 mA. The seeds were checked to be the same draw
+in both benches by printing the transistors' mismatch offsets from an operating point of each at
+seeds 1 and 2. The other two cases, on the same commit:
+
+- **Ld_n 2% and Lg_n 1% from Ld_p and Lg_p.** `cal_diff_ld2` (both low) still locks code 7, with
+  the worse half 1.24% off and a margin of 31.45 mV. `rf_diff_ld2` (both either side) breaks three
+  rows, as the review expected: common-mode rejection 16.66 dB (bound 20 dB), imbalance 0.64 dB
+  (0.5 dB) and phase error 8.41 degrees (5 degrees). Noise figure (1.89 dB) and Sdd11 (-24.0 dB)
+  hold. So the datasheet asks for an Ld pair matched within 1% and an Lg pair within 0.5%.
 - **A common-mode carrier 6 dB below each half's share,** in antiphase with the tone on the p
-  line (`cal_diff_cm`). The n line then carries 1.5 times the balanced tone and the detector,
-  which follows the larger line, sees more. The search still locks code 7, with a margin of
-  45.24 mV and a highest held level of 0.526 V. The same deck at the ss, -40 C crossing with
-  passives low and at ff_cold (outside the make target) locked code 14 both times, with 0.553 and
-  0.628 V held. A DC sweep of the preamplifier alone shows its gain 7% down at 0.553 V at that
-  crossing (3.9 against 4.2), with its followers still in saturation, and flat to 0.65 V at
-  ff_cold.
+  line (`cal_diff_cm`). The search still locks code 7, with a margin of 44.36 mV and a highest
+  held level of 0.537 V.
+
+With two full-current lna_core halves (ccf7775), the ten seeds read 6.22 to 6.99 mA and every seed
+locked code 7 with margins of 28.25 to 29.69 mV. The common-mode deck at the ss, -40 C crossing
+with passives low and at ff_cold locked code 14 both times, with 0.553 and 0.628 V held, where a
+DC sweep of the preamplifier alone shows its gain 7% down at 0.553 V (3.9 against 4.2).
+
+The seeds alone took 42.1 CPU-minutes and 21.8 minutes of wall time, two at a time, on the first
+cut of the half (4a42b45, `/usr/bin/time`). One seed costs about 3.5 CPU-minutes of `cal_diff` and
+15 CPU-seconds of `rf_diff`.
 
 ### rf_diff
 
@@ -636,15 +654,19 @@ tt).
 so the code reaches both banks through code_mux as in a reader. With no clock the search's outputs
 read zero at the operating point, which leaves the detector off as after done. The post script
 checks only that code_mux's outputs spell the code, and leaves each bank's wiring to the phase
-row. Every figure is the worse of Ld_n 1% high and 1% low. CI's figures, from its run of df035e4:
+row. Every figure is the worse of Ld_n 1% high and 1% low, with Lg_n 0.5% off in the same
+direction. CI's figures on the extracted lna_core_half, from its run of d901cbc:
 
 | corner | code | noise figure | Sdd11 | common-mode rejection | imbalance | phase error | mu |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 1.93 dB | -23.25 dB | 23.82 dB | 0.32 dB | 3.68 degrees | 1.0016 |
-| ss_cold | 2 | 1.88 dB | -15.14 dB | 23.76 dB | 0.25 dB | 3.71 degrees | 1.0014 |
-| ss_hot | 2 | 3.01 dB | -11.97 dB | 23.79 dB | 0.25 dB | 3.69 degrees | 1.0013 |
-| ff_cold | 14 | 1.24 dB | -12.06 dB | 23.76 dB | 0.32 dB | 3.70 degrees | 1.0021 |
-| ff_hot | 14 | 1.93 dB | -13.38 dB | 23.87 dB | 0.32 dB | 3.65 degrees | 1.0020 |
+| tt | 7 | 1.87 dB | -24.65 dB | 22.71 dB | 0.32 dB | 4.19 degrees | 1.0016 |
+| ss_cold | 2 | 1.82 dB | -12.83 dB | 22.69 dB | 0.26 dB | 4.22 degrees | 1.0014 |
+| ss_hot | 2 | 2.86 dB | -11.23 dB | 22.66 dB | 0.26 dB | 4.23 degrees | 1.0013 |
+| ff_cold | 14 | 1.26 dB | -11.44 dB | 22.74 dB | 0.33 dB | 4.15 degrees | 1.0021 |
+| ff_hot | 14 | 1.93 dB | -12.44 dB | 22.79 dB | 0.33 dB | 4.13 degrees | 1.0020 |
+
+With full-current lna_core halves and Ld_n alone off (CI's run of df035e4) the phase error was
+3.65 to 3.71 degrees, so Lg_n's 0.5% adds about half a degree.
 
 The noise figure is that of a 100 ohm balanced source. ngspice refers `inoise` to one volt of the
 driving source, which here is half the differential EMF, so the script scales it by two before it
@@ -660,14 +682,63 @@ The planted fault `bank_bits_swapped` swaps bits 1 and 2 of bank n in the top ne
 `rf_diff` at tt runs to the end on it and reads a phase error of 12.6 to 16.4 degrees at every code
 where the two bits differ, and an imbalance of 1.22 dB.
 
-### Supply current
+### Half-current core
 
-Each half is the single-ended lna_core at its full current, so the variant draws 6.51 mA after
-done at tt (5.03 mA at ss_cold, 5.24 mA at ss_hot, 8.09 mA at ff_cold and 8.28 mA at ff_hot),
-over the specification's 4.4 mA. `diff_idd` keeps that bound and is listed in signoff/pending. A
-core at about half the current per half, re-matched to 50 ohm by its own width and Ce with its own
-board Lg and Ls, is the next step. Both halves name the core on one line each of
-`rfid_lna_diff.sp`, so it can be swapped there.
+Two lna_core halves at full current drew 6.51 mA after done at tt, over the specification's
+4.4 mA. Each half is now `lna_core_half`, which keeps lna_core's M1 (80 um in 40 fingers), M2 and
+M3 and runs them at about 0.56 of the current. Only the reference resistors grow (Rref1 8.6 um and
+Rref2 13.6 um of 0.69 um high-po, against 3.95 and 5.5 um), so M1 carries 1.74 mA at tt with a gm
+of 17.9 mS, 0.77 of lna_core's. We kept the widths because Ct is mostly Ce's MIM, which the kit
+moves by +11.5% and -11.1% at the cap corners while Cgs moves by about 4%. A core scaled down in
+width would leave even more of Ct to the MIM, raise the input Q and miss Sdd11 at ss_hot and ff_cold
+together.
+
+Ls stays 3.3 nH, so each half's gain and the tone at `ld_p` and `ld_n` stay close to those of
+lna_core. Cin shrinks to six MIM squares of 26.8 um (about 8.6 pF), and the board's Lg is sized
+from Ct in series with Cin. The two halves join `vbn`, so both M3s and both reference strings set one
+gate voltage and the halves differ only by their own M1s. `vbn` sits near 0.86 V instead of
+0.93 V, so the four bleeds of `peak_det_diff`, which take `vbn`, are widened from 0.42 to 0.68 um
+to keep their currents at tt.
+
+Re(Zin) is gm Ls / Ct, which falls at ss_hot (low gm, more MIM) and rises at ff_cold, while the
+MIM's spread turns the loop's reactance either way, so Ce and Lg can only centre the two corners
+against each other. `rf_diff` and the half alone (`core_s11_half`) were run at ss_hot and ff_cold
+with Ce and Lg edited in a scratch copy (`signoff sim`, one corner a run):
+
+| Ce side | Lg | netlist of the half | Sdd11, ss_hot | Sdd11, ff_cold | noise figure, ss_hot |
+|---|---|---|---|---|---|
+| 20 um | 29.5 nH | schematic | -23.89 dB | -6.73 dB | 2.45 dB |
+| 22 um | 27.5 nH | schematic | -13.28 dB | -9.47 dB | 2.93 dB |
+| 23 um | 26 nH | schematic | -11.76 dB | -10.63 dB | 3.18 dB |
+| 23 um | 26.5 nH | schematic | -10.94 dB | -11.16 dB | 3.24 dB |
+| 23 um | 26 nH | extracted | -7.29 dB | -20.40 dB | 3.86 dB |
+| 21.5 um | 26.5 nH | extracted | -10.01 dB | -13.11 dB | 3.19 dB |
+| 20 um | 28 nH | extracted | -12.98 dB | -10.23 dB | 2.76 dB |
+| 20 um | 29 nH | extracted | -11.23 dB | -11.44 dB | 2.86 dB |
+| 20 um | 30 nH | extracted | -9.75 dB | -12.82 dB | 2.98 dB |
+
+The drawn gate wiring of M1's 40 fingers adds about what 3 um of Ce side would, so the sizing
+found on the schematic (Ce 23 um, Lg 26.5 nH) put the drawn half at -7 dB at ss_hot. Ce 20 um with
+Lg 29 nH is centred on the extraction, and the half alone then reads -11.62 dB at ss_hot and
+-11.72 dB at ff_cold against our -11 dB row. On the schematic alone it misses at ff_cold, as the
+first line of the table shows, and only the extraction is signed off.
+
+CI's run of d901cbc gives the variant on the extracted half:
+
+| corner | code | worse half's centre error | margin | highest held level | gain | supply current after done |
+|---|---|---|---|---|---|---|
+| tt | 7 | 0.72% | 28.78 mV | 0.437 V | 23.48 dB | 3.70 mA |
+| ss_cold | 2 | 0.85% | 27.74 mV | 0.402 V | 22.72 dB | 2.85 mA |
+| ss_hot | 2 | 0.88% | 15.94 mV | 0.360 V | 22.14 dB | 3.01 mA |
+| ff_cold | 14 | 0.37% | 31.61 mV | 0.499 V | 23.66 dB | 4.57 mA |
+| ff_hot | 14 | 0.34% | 22.07 mV | 0.430 V | 23.32 dB | 4.75 mA |
+
+`d_cosim` draws no current for the search's cells, which `make logic-power` puts at 0.17 mA during
+the search and 0.15 mA after done at the typical Liberty with the clock still running, so the chip
+would draw about 3.85 mA after done at tt. The two halves' IIP3 on transistors is -0.13 dBm at tt and
+-1.08 dBm at ss_hot against the specification's -12 dBm (`make iip3-transistors` on d901cbc, 5.5
+CPU-minutes a corner), 2 to 4 dB above the single-ended core's own, because each half carries half
+the power.
 
 ### Failures met in the variant
 
@@ -681,6 +752,8 @@ board Lg and Ls, is the next step. Both halves name the core on one line each of
 | a second `rfid_lna_diff` in one deck stopped ngspice with a segmentation fault | two instances of the search's d_cosim model in one run ("Duplicate value 1 in cm_irreversible()") | `rf_diff` takes its four-port from the same instance, re-terminated by `alter`. It is listed in signoff/pending, and the cause was not investigated |
 | negative mu in the first `rf_diff` | the drive sources of the two lines were written the wrong way round | turned round |
 | `.noise` in `rf_diff` gave no spectra | `onoise_spectrum` and `inoise_spectrum` were not in `.save` | saved |
+| the first cut of lna_core_half (Ce 20 um, Lg 29.5 nH, schematic) read Sdd11 -6.73 dB at ff_cold | Re(Zin) rose to about 69 ohm a half with the MIM low and gm high, and the loop turned capacitive | Ce and Lg centred between ss_hot and ff_cold |
+| the schematic's centring (Ce 23 um, Lg 26.5 nH) read -7.3 dB at ss_hot on the drawn half | the gate wiring of M1's 40 fingers adds about what 3 um of Ce side would | Ce 20 um and Lg 29 nH, centred on the extraction |
 
 ## Model
 
@@ -893,22 +966,28 @@ of this machine CI would take 37 to 47 minutes, and on two cores three times slo
 minutes to 2 hours 20 minutes, at or past CI's 2 hours. The seeds, the 2% case and the common-mode
 case already run outside CI, so the next saving must come from the `cal`-type runs themselves.
 
+With the variant on lna_core_half, `.ci/run` on a fresh clone of d901cbc with an empty HOME and a
+read-only copy of the shared folder beside it took 93.1 CPU-minutes (5506 s user and 79 s system)
+and 15 min 30 s of wall time on 8 cores, and ended in SIGNOFF PASS on both configurations with
+every planted fault caught. The half adds its DRC, LVS, extraction and `core_s11_half` row, a few
+seconds in all. `make diff-cases` and `make iip3-transistors` ran beside nothing, before it.
+
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
 
-| bench | longest run in CI of a77f203 | longest run in CI of df035e4 | minutes |
-|---|---|---|---|
-| `cal` (5 corners, 10 seeds) | 175 s | 187 s | 30 |
-| `cal_en_late` | 207 s | 214 s | 30 |
-| `cal_ld_high` | 174 s | 191 s | 30 |
-| `cal_diff` | | 238 s | 30 |
-| `rf` | 7 s | 8 s | 10 |
-| `rf_diff` | | 49 s | 10 |
-| `model` | 11 s | 15 s | 10 |
-| `logic` | 6 s | 6 s | 10 |
-| `flow` | 105 s | 103 s | 15 |
-| `bank_step` and `core_s11` (`signoff/core.toml`) | 3 s | | 10 |
+| bench | longest run in CI of a77f203 | longest run in CI of df035e4 | longest run in CI of d901cbc | minutes |
+|---|---|---|---|---|
+| `cal` (5 corners, 10 seeds) | 175 s | 187 s | 198 s | 30 |
+| `cal_en_late` | 207 s | 214 s | 221 s | 30 |
+| `cal_ld_high` | 174 s | 191 s | 207 s | 30 |
+| `cal_diff` | | 238 s | 262 s | 30 |
+| `rf` | 7 s | 8 s | 7 s | 10 |
+| `rf_diff` | | 49 s | 47 s | 10 |
+| `model` | 11 s | 15 s | 10 s | 10 |
+| `logic` | 6 s | 6 s | 5 s | 10 |
+| `flow` | 105 s | 103 s | 100 s | 15 |
+| `bank_step`, `core_s11` and `core_s11_half` (`signoff/core.toml`) | 3 s | | 3 s | 10 |
 
 The wall times are read from the file times of each run's folder. A machine three times slower
 and as busy would take about 14 minutes for the longest `cal_diff` run (274 s in CI's run of
-1790393), inside its 30.
+1790393, 262 s in that of d901cbc), inside its 30.
