@@ -92,7 +92,7 @@ tt now lock the code nearest the carrier and the tenth its neighbour, where five
 before. `make crossings` on the chain with both stages (commit 809e2a0) meets every row that holds
 at every corner at the four crossings of the specification's ranges, with detector margins of
 12.77 to 28.16 mV. The model's IIP3 lies within 0.03 dB of the transistors' own two-tone runs at
-tt and 0.22 dB at ss_hot (`make iip3-transistors`, last run before the fingers were merged).
+tt and 0.25 dB at ss_hot (`make iip3-transistors` on commit d901cbc).
 
 A `cal` run at tt costs about 3 CPU-minutes (183 s against 346 s before, measured side by side)
 with the same figures. At the ss and ff corners the held levels moved together by up to 4.4 mV

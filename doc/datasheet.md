@@ -157,13 +157,13 @@ The model is fitted at the best code, so its gain there agrees almost exactly, a
 judged on the worst of all 16 codes. M1's drain sits near the edge of saturation, so the swing at
 `ld` reaches it through the cascode. The model carries that as drain terms fitted from a joint
 sweep of the gate and `ld`, beside gm2 and gm3. The transistors' own two-tone runs (`make
-iip3-transistors`, tones at -40, -35 and -30 dBm, 2 us records, at the best code, last run before
-the fingers were merged) agree with the model:
+iip3-transistors` on commit d901cbc, tones at -40, -35 and -30 dBm, 2 us records, at the best
+code) agree with the model:
 
 | corner | transistors | model | model less transistors |
 |---|---|---|---|
 | tt, code 7 | -2.24 dBm | -2.21 dBm | +0.03 dB |
-| ss_hot, code 2 | -4.92 dBm | -5.14 dBm | -0.22 dB |
+| ss_hot, code 2 | -4.89 dBm | -5.14 dBm | -0.25 dB |
 
 ## Calibration
 

@@ -813,8 +813,10 @@ the model at the same corner and code:
 | tt, code 0 (every switch off) | -1.99 dBm | 0.996 and 3.048 | -1.77 dBm | +0.23 dB |
 | tt, code 15 (every switch on) | -1.44 dBm | 0.997 and 3.040 | -1.75 dBm | -0.31 dB |
 
-Each transistor run takes 9.2 to 9.8 CPU-minutes. Both corners of `make -j2 iip3-transistors`
-took 1177 s of user time and 593 s of wall time. The code rows come from `signoff sim
+Each transistor run took 9.2 to 9.8 CPU-minutes before the fingers were merged. Both corners of
+`make -j2 iip3-transistors` then took 1177 s of user time and 593 s of wall time. On the merged
+extraction of d901cbc a corner takes 2.3 to 2.4 CPU-minutes and reads -2.24 dBm at tt and -4.89 dBm
+at ss_hot, 0.03 and 0.25 dB from the model. The code rows come from `signoff sim
 benches/model_transistors.toml iip3_code0 --corner tt` and `iip3_code15`.
 
 For the planted fault aimed at the model we tried several slips in the bias before settling on
@@ -885,7 +887,9 @@ flip-flops.
 | one `model` run with the drain sweep | 16 to 23 s | `signoff sim signoff/rfid_lna.toml model --corner C`, user time, at each corner |
 | one `make samplers` run at tt | 231 to 247 s | user time, with the preamplifier |
 | `make samplers SEEDS=20` | 5000 s of user time, 26 minutes on 4 jobs | with the level amplifier and the preamplifier |
-| one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot |
+| one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot, before the fingers were merged |
+| the same on d901cbc, single-ended and variant | 2.3 to 2.4 and 5.5 CPU-minutes | as the benches print them, tt and ss_hot |
+| one `cal_diff` run at tt, lna_core_half on the schematic | 212 s | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal_diff --corner tt`, user plus system time, two helpers' runs beside it |
 | whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
 | the same, alone on the machine | 140.3 CPU-minutes, 22 min 5 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of aeb4e8c with an empty HOME, user plus system time, with the same figures as 955142b |
 | one `cal` run at tt, merged extraction, KLU, ended 175 ns after done | 183 s beside 78959cd's 346 s, run at the same time | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time (Cheaper calibration runs, below) |
