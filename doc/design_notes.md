@@ -889,7 +889,7 @@ flip-flops.
 | `make samplers SEEDS=20` | 5000 s of user time, 26 minutes on 4 jobs | with the level amplifier and the preamplifier |
 | one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot, before the fingers were merged |
 | the same on d901cbc, single-ended and variant | 2.3 to 2.4 and 5.5 CPU-minutes | as the benches print them, tt and ss_hot |
-| one `cal_diff` run at tt, lna_core_half on the schematic | 212 s | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal_diff --corner tt`, user plus system time, two helpers' runs beside it |
+| one `cal_diff` run at tt, lna_core_half on the schematic | 212 s | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal_diff --corner tt`, user plus system time, with other runs beside it |
 | whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
 | the same, alone on the machine | 140.3 CPU-minutes, 22 min 5 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of aeb4e8c with an empty HOME, user plus system time, with the same figures as 955142b |
 | one `cal` run at tt, merged extraction, KLU, ended 175 ns after done | 183 s beside 78959cd's 346 s, run at the same time | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal --corner tt --samples 0`, user time (Cheaper calibration runs, below) |
