@@ -1,14 +1,6 @@
 # Power of the routed cal_search at one corner, during the search and after done
 
-read_liberty $::env(CORNER_LIB)
-read_db $::env(FINAL_ODB)
-
-# routed parasitics
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(CORNER_RCX)
-
-read_sdc $::env(SDC_FILE)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed.tcl]
 
 # search_activity and cmp_activity, from benches/logic_power.py
 source $::env(ACTIVITY_TCL)

@@ -1,14 +1,6 @@
 # Timing of the routed cal_search at one corner
 
-read_liberty $::env(CORNER_LIB)
-read_db $::env(FINAL_ODB)
-
-# routed parasitics
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(CORNER_RCX)
-
-read_sdc $::env(SDC_FILE)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed.tcl]
 if { ![check_setup -verbose] } {
   puts stderr "timing.tcl: the constraints leave paths unclocked or unconstrained"
   exit 1
