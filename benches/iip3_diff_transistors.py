@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 from benches import model
-from benches.model_transistors import POWERS_DBM, SETTLE
+from benches.model_transistors import POWERS_DBM, SETTLE, two_tone_levels
 from meas import balanced, model_fit, raw, rf
 
 SOURCE_OHMS = 100.0
@@ -109,16 +109,8 @@ def main():
         model.run(codes_deck(header, netlist, vdd), folder, "diff_codes")
         best, gain = best_code(folder)
         code = best if arguments.code is None else arguments.code
-        fundamental, im3 = [], []
-        for power in POWERS_DBM:
-            run_folder = folder / f"two_tone_{-power:g}dbm"
-            run_folder.mkdir(exist_ok=True)
-            model.run(two_tone_deck(header, netlist, vdd, code, power), run_folder, "two_tone")
-            plot = raw.read(run_folder / "two_tone.raw").plot("Transient")
-            output = balanced.differential(plot["v(rfout_p)"], plot["v(rfout_n)"])
-            tone, product = model.tone_levels(plot["time"], output, SETTLE)
-            fundamental.append(tone)
-            im3.append(product)
+        fundamental, im3 = two_tone_levels(folder, lambda power: two_tone_deck(header, netlist, vdd, code, power),
+                                           lambda plot: balanced.differential(plot["v(rfout_p)"], plot["v(rfout_n)"]))
         iip3, slope_fundamental, slope_im3 = model_fit.intercept(POWERS_DBM, fundamental, im3)
     except (model.BenchError, raw.RawFileError, KeyError, ValueError) as error:
         print(f"iip3_diff_transistors: {error}", file=sys.stderr)

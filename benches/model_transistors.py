@@ -53,6 +53,19 @@ def two_tone_deck(header, netlist, vdd, code, power):
     return "\n".join(lines)
 
 
+def two_tone_levels(folder, deck_of, output_of):
+    """Fundamental and IM3 amplitudes at each of POWERS_DBM, one ngspice run a power."""
+    fundamental, im3 = [], []
+    for power in POWERS_DBM:
+        run_folder = folder / f"two_tone_{-power:g}dbm"
+        run_folder.mkdir(exist_ok=True)
+        model.run(deck_of(power), run_folder, "two_tone")
+        plot = raw.read(run_folder / "two_tone.raw").plot("Transient")
+        tone, product = model.tone_levels(plot["time"], output_of(plot), SETTLE)
+        fundamental.append(tone)
+        im3.append(product)
+    return fundamental, im3
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=int, choices=range(16), help="bank code, the best code if left out")
@@ -69,14 +82,8 @@ def main():
         model.run(model.blocks_deck(header, netlist, vdd), folder, "model_blocks")
         parameters, _, _, gain, best = model.fit(folder)
         code = best if arguments.code is None else arguments.code
-        plots = []
-        for power in POWERS_DBM:
-            run_folder = folder / f"two_tone_{-power:g}dbm"
-            run_folder.mkdir(exist_ok=True)
-            model.run(two_tone_deck(header, netlist, vdd, code, power), run_folder, "two_tone")
-            plots.append(raw.read(run_folder / "two_tone.raw").plot("Transient"))
-        levels = [model.tone_levels(plot["time"], plot["v(rfout)"], SETTLE) for plot in plots]
-        fundamental, im3 = [level[0] for level in levels], [level[1] for level in levels]
+        fundamental, im3 = two_tone_levels(folder, lambda power: two_tone_deck(header, netlist, vdd, code, power),
+                                           lambda plot: plot["v(rfout)"])
         iip3, slope_fundamental, slope_im3 = model_fit.intercept(POWERS_DBM, fundamental, im3)
 
         model.run(model.model_two_tone_deck(parameters, code, vdd), folder, "model_tran")
