@@ -169,7 +169,7 @@ phase rows are missed (`make diff-cases`). At ten mismatch seeds of `cal_diff` a
 tt the supply current after done reads 3.53 to 3.94 mA, the gain between the halves 0.32 to
 0.38 dB and the phase error 4.17 to 4.28 degrees, and a common-mode carrier 6 dB below each half's
 share leaves the search on the same code (`make diff-cases` on commit d901cbc, design notes). The
-two halves' IIP3 on transistors is -1.08 dBm at ss_hot (`make iip3-transistors`). One `cal_diff`
+two halves' IIP3 on transistors is -1.08 dBm at ss_hot (`make iip3-transistors` on d901cbc). One `cal_diff`
 run took 226 to 262 seconds of wall time in CI's run of d901cbc, where eight runs shared eight
 cores, and one `rf_diff` run 12 to 47 (design notes, CPU time).
 
@@ -190,7 +190,7 @@ cores, and one `rf_diff` run 12 to 47 (design notes, CPU time).
 | `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
-| `make -j2 iip3-transistors` | the transistors' own two-tone IIP3 beside the model's, and that of the variant's two halves on transistors against -12 dBm, at tt and ss_hot or at `CORNER`, outside CI (the benches print 2.5 and 5.3 CPU-minutes a corner) |
+| `make -j2 iip3-transistors` | the transistors' own two-tone IIP3 beside the model's, and that of the variant's two halves on transistors against -12 dBm, at tt and ss_hot or at `CORNER`, outside CI (the benches printed 2.4 and 5.5 CPU-minutes a corner on d901cbc) |
 | `make cosim-two` | two d_cosim instances of the search in one deck, once from the same library and once from a renamed copy, beside a single instance, with how each ngspice run ended. The first two crash, and only a failed single instance fails the target |
 | `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
 | `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |

@@ -974,7 +974,10 @@ With the variant on lna_core_half, `.ci/run` on a fresh clone of d901cbc with an
 read-only copy of the shared folder beside it took 93.1 CPU-minutes (5506 s user and 79 s system)
 and 15 min 30 s of wall time on 8 cores, and ended in SIGNOFF PASS on both configurations with
 every planted fault caught. The half adds its DRC, LVS, extraction and `core_s11_half` row, a few
-seconds in all. `make diff-cases` and `make iip3-transistors` ran beside nothing, before it.
+seconds in all. `make diff-cases` and `make iip3-transistors` ran beside nothing, before it. The
+same command on a fresh clone of 5c5c6f6, after the flow's two OpenROAD scripts and the two IIP3
+benches shared their code, took 86.7 CPU-minutes (5128 s user and 76 s system) and 14 min 17 s, and
+gave the same sign-off tables to the last digit, with the longest `cal_diff` run at 227 s.
 
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
