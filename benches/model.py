@@ -312,6 +312,14 @@ def compression(plot):
     return model_fit.compression_point(COMPRESSION_DBM, gain)
 
 
+def model_compression(parameters, code, vdd, folder):
+    """The model's P1dB at one code, or None, because a cubic with gm3 above zero expands."""
+    if parameters["gm3"] >= 0:
+        return None
+    run(compression_deck(parameters, code, vdd), folder, "model_compression")
+    return compression(raw.read(folder / "model_compression.raw").plot("Transient"))
+
+
 def tone_levels(time, wave, settle):
     """Mean amplitude of the two tones and of their two third-order products."""
     tones = model_fit.tone_amplitudes(time, wave, TONES, settle, RECORD, STEP)
@@ -356,11 +364,7 @@ def main():
         names = [f"v(rfout{index})" for index in range(len(POWERS_DBM))]
         (iip3, slope_fundamental, slope_im3), fundamental, im3 = two_tone(plot, names, POWERS_DBM)
 
-        # A cubic with gm3 above zero expands and has no compression point.
-        p1db = None
-        if parameters["gm3"] < 0:
-            run(compression_deck(parameters, best, vdd), folder, "model_compression")
-            p1db = compression(raw.read(folder / "model_compression.raw").plot("Transient"))
+        p1db = model_compression(parameters, best, vdd, folder)
     except (BenchError, raw.RawFileError, KeyError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

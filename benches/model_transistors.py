@@ -13,11 +13,10 @@ SETTLE = 0.2e-6
 SAVED = ("v(rfout)", "v(ld)", "v(rfin)", "v(xcore.g1)", "v(ls)", "i(vcore)", "i(vbank)")
 
 
-def two_tone_deck(header, netlist, vdd, code, power):
-    """Core and bank on the board at one code, two tones of power dBm each from the 50 ohm port."""
-    emf = model.emf_of(power)
+def core_deck(title, header, netlist, vdd, code, drive, control):
+    """Core and bank on the board at one code, behind drive lines that end on node src."""
     lines = [
-        f"model transistors two-tone: lna_core and tank_bank at code {code}, {power:g} dBm a tone",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {model.BOARD}",
@@ -29,8 +28,7 @@ def two_tone_deck(header, netlist, vdd, code, power):
     lines += [f"Vb{bit} b{bit} 0 {level}" for bit, level in enumerate(model.bits(code, vdd))]
     lines += [
         "",
-        f"Vlow low 0 sin(0 {emf:.6g} {model.TONES[0]:g})",
-        f"Vhigh src low sin(0 {emf:.6g} {model.TONES[1]:g})",
+        *drive,
         "Rsrc src port 50",
         "Xboard vdd 0 port rfin ls ld board",
         "Vcore ld ld_core 0",
@@ -42,9 +40,7 @@ def two_tone_deck(header, netlist, vdd, code, power):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save {' '.join(SAVED)}",
-        f"tran {model.STEP:g} {SETTLE + model.RECORD:g} 0 {model.STEP:g}",
-        f"write two_tone.raw {' '.join(SAVED)}",
+        *control,
         "quit",
         ".endc",
         ".end",
@@ -53,18 +49,35 @@ def two_tone_deck(header, netlist, vdd, code, power):
     return "\n".join(lines)
 
 
+def two_tone_deck(header, netlist, vdd, code, power):
+    """Core and bank at one code, two tones of power dBm each from the 50 ohm port."""
+    emf = model.emf_of(power)
+    drive = [f"Vlow low 0 sin(0 {emf:.6g} {model.TONES[0]:g})",
+             f"Vhigh src low sin(0 {emf:.6g} {model.TONES[1]:g})"]
+    control = [f"save {' '.join(SAVED)}",
+               f"tran {model.STEP:g} {SETTLE + model.RECORD:g} 0 {model.STEP:g}",
+               f"write two_tone.raw {' '.join(SAVED)}"]
+    return core_deck(f"model transistors two-tone: lna_core and tank_bank at code {code}, {power:g} dBm a tone",
+                     header, netlist, vdd, code, drive, control)
+
+
+def levels(folder, name, powers, deck_of, measure):
+    """measure(plot) of one ngspice run at each power, each run in a folder of its own."""
+    found = []
+    for power in powers:
+        run_folder = folder / f"{name}_{-power + 0:g}dbm"  # + 0 turns -0.0 into 0
+        run_folder.mkdir(exist_ok=True)
+        model.run(deck_of(power), run_folder, name)
+        found.append(measure(raw.read(run_folder / f"{name}.raw").plot("Transient")))
+    return found
+
+
 def two_tone_levels(folder, deck_of, output_of):
     """Fundamental and IM3 amplitudes at each of POWERS_DBM, one ngspice run a power."""
-    fundamental, im3 = [], []
-    for power in POWERS_DBM:
-        run_folder = folder / f"two_tone_{-power:g}dbm"
-        run_folder.mkdir(exist_ok=True)
-        model.run(deck_of(power), run_folder, "two_tone")
-        plot = raw.read(run_folder / "two_tone.raw").plot("Transient")
-        tone, product = model.tone_levels(plot["time"], output_of(plot), SETTLE)
-        fundamental.append(tone)
-        im3.append(product)
-    return fundamental, im3
+    found = levels(folder, "two_tone", POWERS_DBM, deck_of,
+                   lambda plot: model.tone_levels(plot["time"], output_of(plot), SETTLE))
+    return [tone for tone, _ in found], [product for _, product in found]
+
 
 def main():
     parser = argparse.ArgumentParser()
