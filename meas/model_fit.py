@@ -193,16 +193,37 @@ def intercept(p_in_dbm, fundamental, im3):
     return iip3, slope_fund, slope_im3
 
 
-def compression_point(p_in_dbm, gain_db, drop=1.0):
-    """Input power at which the gain has fallen by drop dB from that at the lowest power."""
+def compression_point(p_in_dbm, gain_db, drop=1.0, flat_db=None):
+    """Input power at which the gain has fallen by drop dB from the small-signal gain.
+
+    The levels are taken in order of power, and the small-signal gain is that at the lowest. With
+    flat_db, the two lowest levels must agree within flat_db dB, so that a sweep which starts inside
+    compression fails instead of reading high. The first fall past drop is interpolated linearly in
+    dB between its two neighbours. A sweep that never falls that far raises and is not extrapolated.
+    """
     p_in = np.asarray(p_in_dbm, dtype=float)
     gain = np.asarray(gain_db, dtype=float)
-    below = np.nonzero(gain <= gain[0] - drop)[0]
+    if p_in.ndim != 1 or p_in.shape != gain.shape or len(p_in) < 2:
+        raise ValueError(f"a compression sweep needs two levels or more, one gain a level, not {p_in.shape} and"
+                         f" {gain.shape}")
+    if not np.all(np.isfinite(p_in)) or not np.all(np.isfinite(gain)):
+        raise ValueError("the compression sweep holds values that are not numbers")
+    if not drop > 0:
+        raise ValueError(f"a compression of {drop} dB is no compression")
+
+    order = np.argsort(p_in, kind="stable")
+    p_in, gain = p_in[order], gain[order]
+    repeated = p_in[1:][np.diff(p_in) == 0]
+    if len(repeated):
+        raise ValueError(f"{repeated[0]:g} dBm appears more than once in the compression sweep")
+    if flat_db is not None and abs(gain[1] - gain[0]) > flat_db:
+        raise ValueError(f"the gain moves by {gain[1] - gain[0]:+.3f} dB from {p_in[0]:g} to {p_in[1]:g} dBm, more than"
+                         f" {flat_db:g} dB, so the sweep does not start small-signal")
+
+    target = gain[0] - drop
+    below = np.nonzero(gain <= target)[0]
     if not len(below):
         raise ValueError(f"the gain falls by {gain[0] - gain.min():.2f} dB up to {p_in[-1]:g} dBm, not by {drop:g} dB")
     index = below[0]
-    if index == 0:
-        raise ValueError("the lowest power is already compressed")
-    target = gain[0] - drop
     share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
     return float(p_in[index - 1] + share * (p_in[index] - p_in[index - 1]))

@@ -220,17 +220,70 @@ def test_tank_and_output_coupling():
     assert model_fit.tank(codes, 920e6, admittance) == pytest.approx((2.98e-12, 71e-15, 0.17e-3, 5e-6), rel=1e-6)
 
 
-def test_compression_point_of_a_known_cubic():
-    # gain a1 + (3/4) a3 A^2 falls by 1 dB where A^2 = (4/3) (1 - 10^(-1/20)) |a1 / a3|
-    a1, a3 = 10.0, -100.0
-    powers = np.arange(-30.0, 10.1, 2.5)
+def cubic_gain(powers, a1=10.0, a3=-100.0):
     emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (powers / 10))
-    gain = 20 * np.log10(np.abs(a1 + 0.75 * a3 * emf ** 2))
-    expected = float(model_fit.available_dbm(np.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)) * abs(a1 / a3))))
-    assert model_fit.compression_point(powers, gain) == pytest.approx(expected, abs=0.1)
+    return 20 * np.log10(np.abs(a1 + 0.75 * a3 * emf ** 2))
+
+
+@pytest.mark.parametrize("step", [2.5, 1.0])
+def test_compression_point_of_a_known_cubic(step):
+    # gain a1 + (3/4) a3 A^2 falls by 1 dB where A^2 = (4/3) (1 - 10^(-1/20)) |a1 / a3|, at -14.41 dBm
+    powers = np.arange(-30.0, 10.1, step)
+    expected = float(model_fit.available_dbm(np.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)) * 10.0 / 100.0)))
+    assert model_fit.compression_point(powers, cubic_gain(powers)) == pytest.approx(expected, abs=0.1)
+
+
+def test_compression_point_interpolates_between_levels():
+    # flat at 20 dB up to -10 dBm, then 0.4 dB less for every dB more, so 19 dB at -7.5 dBm
+    powers = np.arange(-30.0, 0.1, 1.0)
+    gain = 20 - 0.4 * np.clip(powers + 10, 0, None)
+    assert model_fit.compression_point(powers, gain) == pytest.approx(-7.5, abs=1e-9)
+    assert model_fit.compression_point(powers, gain, drop=2.0) == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_compression_point_is_referred_to_the_lowest_levels():
+    # 0.6 dB of expansion up to -12 dBm, then 0.5 dB/dB down, so 19 dB at -8.8 dBm. A sweep that starts at
+    # the peak takes 20.6 dB as its reference and reads -10 dBm
+    powers = np.arange(-30.0, 0.1, 1.0)
+    gain = np.where(powers <= -15, 20.0, np.where(powers <= -12, 20 + 0.2 * (powers + 15), 20.6 - 0.5 * (powers + 12)))
+    assert model_fit.compression_point(powers, gain, flat_db=0.05) == pytest.approx(-8.8, abs=1e-9)
+    assert model_fit.compression_point(powers[18:], gain[18:]) == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_compression_point_needs_a_small_signal_start():
+    powers = np.arange(-16.0, 0.1, 1.0)
+    gain = cubic_gain(powers)
+    assert abs(gain[1] - gain[0]) > 0.1
+    with pytest.raises(ValueError, match="does not start small-signal"):
+        model_fit.compression_point(powers, gain, flat_db=0.1)
+    powers = np.arange(-30.0, 0.1, 1.0)
+    assert model_fit.compression_point(powers, cubic_gain(powers), flat_db=0.1) == pytest.approx(-14.41, abs=0.1)
+
+
+def test_compression_point_sorts_its_levels():
+    powers = np.arange(-30.0, 0.1, 1.0)
+    gain = 20 - 0.4 * np.clip(powers + 10, 0, None)
+    shuffled = np.random.default_rng(3).permutation(len(powers))
+    assert model_fit.compression_point(powers[::-1], gain[::-1]) == pytest.approx(-7.5, abs=1e-9)
+    assert model_fit.compression_point(powers[shuffled], gain[shuffled]) == pytest.approx(-7.5, abs=1e-9)
 
 
 def test_compression_point_out_of_reach_raises():
     powers = np.arange(-30.0, 0.1, 5.0)
     with pytest.raises(ValueError, match="not by 1 dB"):
         model_fit.compression_point(powers, np.full_like(powers, 20.0))
+    with pytest.raises(ValueError, match="falls by 0.90 dB up to 0 dBm"):
+        model_fit.compression_point(powers, 20 - 0.03 * (powers + 30))
+
+
+@pytest.mark.parametrize("powers, gain", [
+    ([-30.0, -20.0, -10.0], [20.0, 19.5]),
+    ([-30.0], [20.0]),
+    ([[-30.0, -20.0], [-10.0, 0.0]], [[20.0, 19.9], [19.0, 17.0]]),
+    ([-30.0, -20.0, -10.0, 0.0], [20.0, 19.9, np.nan, 17.0]),
+    ([-30.0, -20.0, np.inf, 0.0], [20.0, 19.9, 19.0, 17.0]),
+    ([-30.0, -20.0, -20.0, 0.0], [20.0, 19.9, 19.0, 17.0]),
+])
+def test_compression_point_garbled_sweep_raises(powers, gain):
+    with pytest.raises(ValueError):
+        model_fit.compression_point(powers, gain)
