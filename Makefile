@@ -69,17 +69,18 @@ build/model/rfid_lna.osdi: model/rfid_lna.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the transistors' own two-tone IIP3, the single-ended amplifier beside the model's and the variant's
-# halves, outside CI, at CORNER or at tt and ss_hot; make -j2 iip3-transistors runs two at once
+# the transistors' own two-tone IIP3 and single-tone P1dB, the single-ended amplifier beside the
+# model's and the variant's halves, outside CI, at CORNER or at tt and ss_hot; make -j2
+# iip3-transistors runs two at once
 IIP3_CORNERS := $(or $(CORNER),tt ss_hot)
-IIP3_BENCHES := iip3_transistors iip3_diff_transistors
+IIP3_BENCHES := iip3_transistors iip3_diff_transistors p1db_transistors p1db_diff_transistors
 iip3-transistors: $(foreach bench,$(IIP3_BENCHES),$(IIP3_CORNERS:%=build/iip3_transistors/$(bench)@%.log))
 
 build/iip3_transistors/%.log: $(STAMP) extracted model FORCE
 	mkdir -p build/iip3_transistors
 	signoff sim benches/model_transistors.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 	    -j 1 --out build/iip3_transistors/$* > $@ 2>&1 || { cat $@; exit 1; }
-	grep -h "iip3_\|slope\|cpu_minutes" build/iip3_transistors/$*/spec/$(subst @,/,$*)/command.log
+	cat build/iip3_transistors/$*/spec/$(subst @,/,$*)/command.log
 	sed -n "/^row /p" $@
 
 # whole circuit at typical
