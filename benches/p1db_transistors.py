@@ -50,20 +50,24 @@ def transistor(netlist, cell, pins):
 
 
 def bias_control(netlist, cell, instance):
-    """Drain voltage and saturation voltage of M1 and M2 at the operating point, into bias.raw."""
+    """Gate, threshold, drain and saturation voltages of M1 and M2 at the operating point, into bias.raw."""
     lines, names = ["op"], []
     for device, pins in TRANSISTORS.items():
         path = f"@m.{instance}.{transistor(netlist, cell, pins)}.msky130_fd_pr__nfet_01v8"
-        for parameter in ("vds", "vdsat"):
+        for parameter in ("vgs", "vth", "vds", "vdsat"):
             names.append(f"{device}_{parameter}")
             lines.append(f"let {names[-1]} = {path}[{parameter}]")
     return [*lines, f"write bias.raw {' '.join(names)}"]
 
 
 def headroom(folder):
-    """Drain-source voltage above saturation of M1 and M2 at the bias."""
+    """Overdrive, and drain-source voltage above saturation, of M1 and M2 at the bias."""
     plot = raw.read(folder / "bias.raw").plot("Operating")
-    return {device: float(plot[f"{device}_vds"][0] - plot[f"{device}_vdsat"][0]) for device in TRANSISTORS}
+    room = {}
+    for device in TRANSISTORS:
+        room[f"{device}_overdrive"] = float(plot[f"{device}_vgs"][0] - plot[f"{device}_vth"][0])
+        room[f"{device}_headroom"] = float(plot[f"{device}_vds"][0] - plot[f"{device}_vdsat"][0])
+    return room
 
 
 def single_deck(header, netlist, vdd, code, power):
@@ -194,8 +198,8 @@ def main():
     print(f"tone_mhz = {model.CARRIER / 1e6:g}")
     print(f"small_signal_gain_db = {gain[0]:.3f}")
     print_at_p1db(p1db, swings)
-    for device, volts in room.items():
-        print(f"{device}_headroom_v = {volts:.3f}")
+    for quantity, volts in room.items():
+        print(f"{quantity}_v = {volts:.3f}")
     print(f"wall_minutes = {(time.monotonic() - start) / 60:.1f}")
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
     print(f"p1db_transistors_dbm = {p1db:.2f}")
