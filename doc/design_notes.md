@@ -836,6 +836,114 @@ patched copy). The slips tried first, with the cubic model:
 IIP3 is sensitive to the cascode's bias, so a change to M2 or to the `cg` tap of the reference
 string should be followed by a `model` run at every corner.
 
+### P1dB from the transistors
+
+`make iip3-transistors` also sweeps one tone into the extracted core and bank at the best code
+(`p1db_transistors`), and into the variant's two lna_core_half halves from a balanced 100 ohm
+source (`p1db_diff_transistors`), at tt and ss_hot. The tone is the 920 MHz carrier, where the
+model's own compression sweep runs, so both P1dB figures come from the same frequency, the same
+50 ns of settling and 100 ns record (92 periods) and the same 10 ps step as the two-tone runs. It
+rises from -30 to 0 dBm in 1 dB steps. The gain is rfout's tone over half the source EMF, which is
+the port-to-mixer gain of a matched port (for the variant, the differential output over half the
+differential EMF). P1dB is the available power at which that gain has fallen 1 dB below its value
+at -30 dBm, interpolated between levels by `compression_point`. The two lowest levels must agree
+within 0.05 dB, and a sweep that never loses 1 dB fails instead of extrapolating. With the settling
+or the record stretched to 200 ns, the gain at -13 and -8 dBm at tt moved by 0.0003 dB at most, and
+with a 5 ps step by 0.0015 dB (the single-ended deck of commit 719d9ee at code 7, run by hand).
+
+The figures come from `make -j2 iip3-transistors` on commit 719d9ee:
+
+| top | corner, code | small-signal gain | P1dB, transistors | P1dB, model | model less transistors | CPU time of the sweep |
+|---|---|---|---|---|---|---|
+| rfid_lna | tt, 7 | 23.44 dB | -13.23 dBm | -12.22 dBm | +1.01 dB | 2.0 min |
+| rfid_lna | ss_hot, 2 | 21.60 dB | -14.79 dBm | -14.77 dBm | +0.01 dB | 2.0 min |
+| rfid_lna_diff, balanced | tt, 7 | 23.52 dB | -9.99 dBm | | | 4.0 min |
+| rfid_lna_diff, balanced | ss_hot, 2 | 21.69 dB | -11.21 dBm | | | 3.9 min |
+
+There is no model of lna_core_half, so the variant has no model figure. Each of its halves takes
+half the balanced power, so -9.99 dBm at tt is -13 dBm a half, about where lna_core alone loses
+1 dB. The CPU times are those the benches print for their ngspice runs. The whole target, with the
+two-tone benches, took 27.6 CPU-minutes and 13 min 54 s of wall time on two cores.
+
+The sweeps at selected levels follow, with vgs the amplitude of M1's gate-source voltage at the
+tone, and ld and mid the amplitudes at `ld` and at M1's drain (the benches print every level).
+
+| tone | gain tt | vgs tt | ld tt | mid tt | gain ss_hot | vgs ss_hot | ld ss_hot | mid ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| -30 dBm | 23.437 dB | 0.024 V | 0.156 V | 0.035 V | 21.596 dB | 0.025 V | 0.125 V | 0.032 V |
+| -25 dBm | 23.405 dB | 0.044 V | 0.276 V | 0.063 V | 21.538 dB | 0.045 V | 0.221 V | 0.057 V |
+| -20 dBm | 23.294 dB | 0.078 V | 0.484 V | 0.110 V | 21.336 dB | 0.081 V | 0.385 V | 0.101 V |
+| -17 dBm | 23.103 dB | 0.112 V | 0.669 V | 0.154 V | 21.020 dB | 0.116 V | 0.524 V | 0.139 V |
+| -15 dBm | 22.839 dB | 0.145 V | 0.817 V | 0.191 V | 20.649 dB | 0.149 V | 0.632 V | 0.172 V |
+| -14 dBm | 22.638 dB | 0.165 V | 0.896 V | 0.212 V | 20.399 dB | 0.169 V | 0.689 V | 0.190 V |
+| -13 dBm | 22.377 dB | 0.189 V | 0.976 V | 0.235 V | 20.097 dB | 0.193 V | 0.747 V | 0.210 V |
+| -12 dBm | 22.048 dB | 0.217 V | 1.054 V | 0.260 V | 19.740 dB | 0.220 V | 0.804 V | 0.232 V |
+| -10 dBm | 21.168 dB | 0.289 V | 1.199 V | 0.314 V | 18.847 dB | 0.288 V | 0.913 V | 0.279 V |
+| -8 dBm | 20.004 dB | 0.388 V | 1.320 V | 0.368 V | 17.735 dB | 0.378 V | 1.012 V | 0.327 V |
+| -5 dBm | 17.897 dB | 0.601 V | 1.463 V | 0.431 V | 15.808 dB | 0.566 V | 1.145 V | 0.384 V |
+| 0 dBm | 14.000 dB | 1.194 V | 1.662 V | 0.537 V | 12.374 dB | 1.085 V | 1.371 V | 0.468 V |
+
+The variant, with the balanced power and each half's swings. The p and n halves agree within
+1 mV at every level, so one column stands for both.
+
+| tone | gain tt | vgs tt | ld tt | mid tt | gain ss_hot | vgs ss_hot | ld ss_hot | mid ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| -30 dBm | 23.515 dB | 0.022 V | 0.111 V | 0.029 V | 21.687 dB | 0.022 V | 0.090 V | 0.027 V |
+| -25 dBm | 23.496 dB | 0.039 V | 0.197 V | 0.051 V | 21.664 dB | 0.040 V | 0.159 V | 0.049 V |
+| -20 dBm | 23.437 dB | 0.070 V | 0.348 V | 0.092 V | 21.589 dB | 0.071 V | 0.280 V | 0.087 V |
+| -15 dBm | 23.251 dB | 0.126 V | 0.606 V | 0.163 V | 21.336 dB | 0.128 V | 0.484 V | 0.153 V |
+| -13 dBm | 23.083 dB | 0.161 V | 0.748 V | 0.204 V | 21.084 dB | 0.164 V | 0.592 V | 0.191 V |
+| -12 dBm | 22.953 dB | 0.183 V | 0.827 V | 0.228 V | 20.889 dB | 0.186 V | 0.649 V | 0.212 V |
+| -11 dBm | 22.772 dB | 0.208 V | 0.909 V | 0.254 V | 20.632 dB | 0.211 V | 0.707 V | 0.234 V |
+| -10 dBm | 22.520 dB | 0.238 V | 0.991 V | 0.281 V | 20.308 dB | 0.241 V | 0.764 V | 0.258 V |
+| -9 dBm | 22.185 dB | 0.273 V | 1.069 V | 0.309 V | 19.917 dB | 0.275 V | 0.820 V | 0.281 V |
+| -8 dBm | 21.767 dB | 0.315 V | 1.144 V | 0.335 V | 19.464 dB | 0.315 V | 0.873 V | 0.303 V |
+| -5 dBm | 20.106 dB | 0.491 V | 1.334 V | 0.396 V | 17.820 dB | 0.476 V | 1.021 V | 0.356 V |
+| 0 dBm | 16.460 dB | 1.007 V | 1.560 V | 0.491 V | 14.544 dB | 0.931 V | 1.245 V | 0.429 V |
+
+#### Which stage sets P1dB
+
+The benches also print the swings interpolated at P1dB, and M1's and M2's overdrive (vgs less
+vth) and drain headroom (vds less vdsat) at the bias:
+
+| core, corner | gate swing | M1 overdrive | M1 drain swing | M1 headroom | ld swing | M2 headroom |
+|---|---|---|---|---|---|---|
+| lna_core, tt | 0.183 V | 0.186 V | 0.230 V | 0.224 V | 0.957 V | 1.224 V |
+| lna_core, ss_hot | 0.153 V | 0.206 V | 0.176 V | 0.147 V | 0.644 V | 1.159 V |
+| lna_core_half, tt | 0.238 V | 0.114 V | 0.282 V | 0.346 V | 0.992 V | 1.187 V |
+| lna_core_half, ss_hot | 0.206 V | 0.132 V | 0.230 V | 0.267 V | 0.695 V | 1.127 V |
+
+M1 sets P1dB, and it does so at its own drain rather than through `ld`. M1's current swings the
+cascode node by 1.2 to 1.5 times the gate swing (about gm1 over gm2), and on every current peak
+that node falls while the gate rises. At P1dB the drain swing has used up M1's headroom in
+lna_core at both corners (1.03 times it at tt, 1.20 times at ss_hot) and 0.82 to 0.86 of it in
+the half, whose gate swings further and raises vdsat with it on the peaks. At ss_hot the 1.7 V
+supply and the slow corner leave M1 only 0.147 V of headroom against 0.224 V at tt, so lna_core
+loses 1 dB 1.6 dB earlier although its overdrive is higher there. The gate swing alone does not
+explain it either, because at ss_hot lna_core loses 1 dB with its gate still 0.05 V above
+threshold at the troughs, while the half reaches 1 dB with its gate swinging 1.6 to 2.1 times
+its overdrive. `ld` is not the limit. M2's drain-source swing, about ld's less mid's (0.73 V at tt
+and 0.47 V at ss_hot in lna_core), stays well inside its 1.22 and 1.16 V of headroom. We therefore
+expect a low-gain mode that only lowers the load at `ld` to move P1dB little, and more headroom at
+M1's drain (a higher `cg`) or less swing at M1's gate to raise it.
+
+The design review's sweep (A single-tone sweep of the transistors) took the gain over the port's
+own voltage, which the benches print as `port_gain_db` beside `gain_db`. It matches that table to
+0.03 dB (that sweep ran at 919.5 MHz), and on it the 1 dB falls at -7.7 dBm at tt and -12.0 dBm
+at ss_hot. The port's voltage falls as M1 compresses, because the input resistance (about
+gm1 Ls / Ct) falls with M1's effective gm, so the port-referred gain hides much of the
+compression. At -8 dBm at tt it has lost 0.9 dB where the gain over the available power has lost
+3.4 dB. P1dB is a figure of the available power, which the model's compression sweep also uses.
+The model therefore agrees with the transistors at ss_hot and reads 1.0 dB high at tt, where the
+design review (R61) took it to be 2 to 5 dB low.
+
+Failures met:
+
+| failure | cause | fix |
+|---|---|---|
+| the transistors' P1dB read -7.7 dBm at tt and -12.0 dBm at ss_hot, 4.5 and 2.8 dB above the model's | the gain was taken over the port's voltage, which falls with the input resistance as M1 compresses | the gain is taken over half the source EMF, as in the model's compression sweep, and the port-referred gain is printed beside it |
+| the 0 dBm run wrote its raw file into `one_tone_-0dbm` | the folder name formats the negated power, and -0.0 prints with its sign | the loop adds zero to the negated power before formatting it |
+
 ## Logic bench and reset test
 
 The `logic` bench runs `logic/tb_cal_search.sv` in Icarus around `logic/tb_analog_chain.sv`, a
@@ -889,6 +997,8 @@ flip-flops.
 | `make samplers SEEDS=20` | 5000 s of user time, 26 minutes on 4 jobs | with the level amplifier and the preamplifier |
 | one corner of `make iip3-transistors` | 9.2 to 9.8 CPU-minutes | user time, tt and ss_hot, before the fingers were merged |
 | the same on d901cbc, single-ended and variant | 2.3 to 2.4 and 5.5 CPU-minutes | as the benches print them, tt and ss_hot |
+| one corner of the P1dB sweeps on 719d9ee, single-ended and variant | 2.0 and 3.9 to 4.0 CPU-minutes | as the benches print them for their ngspice runs, tt and ss_hot |
+| `make -j2 iip3-transistors` on 719d9ee, two-tone and P1dB benches at tt and ss_hot | 27.6 CPU-minutes, 13 min 54 s of wall time on 2 cores | `/usr/bin/time`, user plus system time |
 | one `cal_diff` run at tt, lna_core_half on the schematic | 212 s | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal_diff --corner tt`, user plus system time, with other runs beside it |
 | whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
 | the same, alone on the machine | 140.3 CPU-minutes, 22 min 5 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of aeb4e8c with an empty HOME, user plus system time, with the same figures as 955142b |
