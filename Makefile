@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings logic logic-check logic-bench cosim-two flow logic-power model iip3-transistors datasheet test meas clean FORCE
+.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases idd-seeds idd-confirm samplers crossings logic logic-check logic-bench cosim-two flow logic-power model iip3-transistors datasheet test meas clean FORCE
 
 all: cal
 
@@ -120,6 +120,43 @@ build/diff_cases/%.log: $(STAMP) logic extracted model FORCE
 	signoff sim $(DIFF_CASES) $(DIFF_$*) --corner tt \
 	    --out build/diff_cases/$* > $@ 2>&1 || { cat $@; exit 1; }
 	cat $@
+
+# the variant's supply current after done over 2 IDD_BATCHES fixed mismatch seeds at tt, outside CI,
+# from operating points, into $(IDD_OUT)/summary.md; make -j3 idd-seeds runs three batches at once,
+# and IDD_SCHEMATIC=1 takes lna_core_half's schematic
+# make idd-confirm IDD_BATCH=N runs cal_diff at both seeds of batch N and adds them to the summary.
+IDD_SEEDS := benches/idd_seeds.toml
+IDD_BATCHES ?= 100
+IDD_OUT := build/idd_seeds$(if $(IDD_SCHEMATIC),_schematic)
+IDD_FLAGS := $(if $(IDD_SCHEMATIC),--schematic)
+IDD_NETLIST := $(if $(IDD_SCHEMATIC),schematic,extracted) lna_core_half
+# the routed search after done with the clock running, make logic-power at the typical Liberty
+IDD_SEARCH_MA ?= 0.151
+IDD_TABLE = $(PYTHON) -m benches.idd_seeds_table $(IDD_OUT) --batches $(IDD_BATCHES) \
+    --search-ma $(IDD_SEARCH_MA) --netlist "$(IDD_NETLIST)" --out $(IDD_OUT)/summary.md
+IDD_BATCH_LOGS := $(foreach batch,$(shell seq 0 $$(($(IDD_BATCHES) - 1))),$(IDD_OUT)/batch_$(batch).log)
+
+idd-seeds: $(IDD_OUT)/nominal.log $(IDD_BATCH_LOGS)
+	$(IDD_TABLE)
+
+# A new run of the seeds drops the cal_diff runs that confirmed the last one.
+$(IDD_OUT)/nominal.log: $(STAMP) logic extracted model FORCE
+	mkdir -p $(IDD_OUT)
+	rm -rf $(IDD_OUT)/confirm_*
+	signoff sim $(IDD_SEEDS) idd_nominal cal_diff --corner tt --samples 0 -j 1 $(IDD_FLAGS) \
+	    --out $(IDD_OUT)/nominal > $@ 2>&1 || { cat $@; exit 1; }
+
+$(IDD_OUT)/batch_%.log: $(STAMP) logic extracted model FORCE
+	mkdir -p $(IDD_OUT)
+	signoff sim $(IDD_SEEDS) idd_seeds --corner tt --samples 2 --seed $* -j 1 $(IDD_FLAGS) \
+	    --out $(IDD_OUT)/batch_$* > $@ 2>&1 || { cat $@; exit 1; }
+
+idd-confirm: $(STAMP) logic extracted model
+	test -n "$(IDD_BATCH)" || { echo "idd-confirm needs IDD_BATCH, a batch of the summary's highest seeds"; exit 1; }
+	signoff sim $(IDD_SEEDS) cal_diff_seeds --corner tt --samples 2 --seed $(IDD_BATCH) -j 2 $(IDD_FLAGS) \
+	    --out $(IDD_OUT)/confirm_$(IDD_BATCH) > $(IDD_OUT)/confirm_$(IDD_BATCH).log 2>&1 \
+	    || { cat $(IDD_OUT)/confirm_$(IDD_BATCH).log; exit 1; }
+	$(IDD_TABLE)
 
 # CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep,
 # SHIFT a step in volts added to the held levels
