@@ -121,9 +121,9 @@ build/diff_cases/%.log: $(STAMP) logic extracted model FORCE
 	    --out build/diff_cases/$* > $@ 2>&1 || { cat $@; exit 1; }
 	cat $@
 
-# the variant's supply current after done over 2 IDD_BATCHES fixed mismatch seeds at tt, outside CI,
-# from operating points, into $(IDD_OUT)/summary.md; make -j3 idd-seeds runs three batches at once,
-# and IDD_SCHEMATIC=1 takes lna_core_half's schematic
+# the variant's supply current after done from operating points at IDD_BATCHES batches of two fixed
+# mismatch seeds at tt, outside CI, into $(IDD_OUT)/summary.md; make -j3 idd-seeds runs three
+# batches at once, and IDD_SCHEMATIC=1 takes lna_core_half's schematic
 # make idd-confirm IDD_BATCH=N runs cal_diff at both seeds of batch N and adds them to the summary.
 IDD_SEEDS := benches/idd_seeds.toml
 IDD_BATCHES ?= 100
@@ -147,8 +147,9 @@ $(IDD_OUT)/nominal.log: $(STAMP) logic extracted model FORCE
 	    --out $(IDD_OUT)/nominal > $@ 2>&1 || { cat $@; exit 1; }
 
 $(IDD_OUT)/batch_%.log: $(STAMP) logic extracted model FORCE
-	mkdir -p $(IDD_OUT)
-	signoff sim $(IDD_SEEDS) idd_seeds --corner tt --samples 2 --seed $* -j 1 $(IDD_FLAGS) \
+	@mkdir -p $(IDD_OUT)
+	@echo "idd-seeds: batch $*"
+	@signoff sim $(IDD_SEEDS) idd_seeds --corner tt --samples 2 --seed $* -j 1 $(IDD_FLAGS) \
 	    --out $(IDD_OUT)/batch_$* > $@ 2>&1 || { cat $@; exit 1; }
 
 idd-confirm: $(STAMP) logic extracted model

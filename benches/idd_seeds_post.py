@@ -34,9 +34,13 @@ def netlist_lines(text):
 
 
 def core_devices(netlist):
-    """Instance names of M3, the diode on vbn, and M1, the input device from g1 to ls, in the half core."""
+    """Instance names of M3, the diode (or series stack) on vbn, and of M1, the input device from g1 to ls.
+
+    Every nfet of the half core whose gate is vbn belongs to M3, and its chain must run from vbn to vss.
+    """
     inside = False
     mirror, inputs = [], []
+    ends = set()
     for line in netlist_lines(netlist):
         words = line.split()
         keyword = words[0].lower()
@@ -49,16 +53,16 @@ def core_devices(netlist):
         if not inside or not keyword.startswith("x") or len(words) < 6 or words[5] != NFET:
             continue
         drain, gate, source = words[1:4]
-        if gate == "vbn" and {drain, source} == {"vbn", "vss"}:
-            mirror.append(words[0])
+        if gate == "vbn":
+            mirror.append(words[0].lower())
+            ends |= {drain, source} & {"vbn", "vss"}
         if gate == "g1" and "ls" in (drain, source):
-            inputs.append(words[0])
-    found = {}
-    for role, names in (("m3", mirror), ("m1", inputs)):
-        if len(names) != 1:
-            raise ListingError(f"{CORE} holds {len(names)} devices that could be {role}: {names}")
-        found[role] = names[0].lower()
-    return found
+            inputs.append(words[0].lower())
+    if not mirror or ends != {"vbn", "vss"}:
+        raise ListingError(f"{CORE} holds no chain of nfets with gates on vbn from vbn to vss, which is m3")
+    if len(inputs) != 1:
+        raise ListingError(f"{CORE} holds {len(inputs)} devices that could be m1: {inputs}")
+    return {"m3": mirror, "m1": inputs}
 
 
 def listing(log):
@@ -119,13 +123,14 @@ def measure(folder):
     devices = listing(log)
     result = {}
     for half in HALVES:
-        for role, instance in names.items():
-            values = device(devices, instance, half)
+        for role, instances in names.items():
+            # a stack's threshold is the mean of its devices', and its current is each one's
+            chain = [device(devices, instance, half) for instance in instances]
             for key in ("vth", "id"):
-                if key not in values:
+                if any(key not in values for values in chain):
                     raise ListingError(f"show gives no {key} for {role} of half {half}")
-            result[f"{role}_vth_{half}_v"] = values["vth"]
-            result[f"{role}_id_{half}_ma"] = values["id"] * 1e3
+            result[f"{role}_vth_{half}_v"] = sum(values["vth"] for values in chain) / len(chain)
+            result[f"{role}_id_{half}_ma"] = chain[0]["id"] * 1e3
     return result
 
 

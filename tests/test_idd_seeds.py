@@ -41,12 +41,24 @@ def write_listing(folder, idd="3.6417", extra=""):
 
 
 def test_core_devices_found_by_their_nets():
-    assert idd_seeds_post.core_devices(NETLIST) == {"m3": "x16", "m1": "x0"}
+    assert idd_seeds_post.core_devices(NETLIST) == {"m3": ["x16"], "m1": ["x0"]}
 
 
-def test_two_mirror_candidates_fail():
-    netlist = NETLIST.replace("X34 vbn enb vss vss", "X34 vbn vbn vss vss")
+def test_stack_is_one_mirror():
+    netlist = NETLIST.replace("X16 vss vbn vbn vss", "X16 vbn vbn mid3 vss").replace(
+        "X34 vbn enb vss vss", "X34 mid3 vbn vss vss")
+    assert idd_seeds_post.core_devices(netlist)["m3"] == ["x16", "x34"]
+
+
+def test_mirror_that_never_reaches_vss_fails():
+    netlist = NETLIST.replace("X16 vss vbn vbn vss", "X16 mid3 vbn vbn vss")
     with pytest.raises(idd_seeds_post.ListingError, match="m3"):
+        idd_seeds_post.core_devices(netlist)
+
+
+def test_two_input_candidates_fail():
+    netlist = NETLIST.replace("X34 vbn enb vss vss", "X34 vdd g1 ls vss")
+    with pytest.raises(idd_seeds_post.ListingError, match="m1"):
         idd_seeds_post.core_devices(netlist)
 
 
@@ -58,6 +70,18 @@ def test_each_half_gets_its_own_devices(tmp_path):
     assert result["m1_vth_n_v"] == pytest.approx(0.741936)
     assert result["m1_id_p_ma"] == pytest.approx(1.67664)
     assert result["m3_id_n_ma"] == pytest.approx(0.0675557)
+
+
+def test_stack_threshold_is_the_mean(tmp_path):
+    folder = write_listing(tmp_path / "run")
+    (folder / "cells.spice").write_text(NETLIST.replace("X16 vss vbn vbn vss", "X16 vbn vbn mid3 vss").replace(
+        "X0 mid g1 ls vss", "X0 mid3 vbn vss vss").replace("X34 vbn enb vss vss", "X17 mid g1 ls vss"))
+    (folder / "run.log").write_text(SHOW.format(idd="3.6").replace("m.xdut.xcore_n.x0.msk", "m.xdut.xcore_n.x17.ms")
+                                    .replace("m.xdut.xcore_p.x0.msk", "m.xdut.xcore_p.x17.ms")
+                                    + SHOW.format(idd="3.6").replace("x16", "x99"))
+    result = idd_seeds_post.measure(folder)
+    assert result["m3_vth_p_v"] == pytest.approx((0.729249 + 0.74088) / 2)
+    assert result["m1_vth_n_v"] == pytest.approx(0.741936)
 
 
 def test_transient_operating_point_fails(tmp_path):
