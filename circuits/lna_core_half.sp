@@ -24,7 +24,8 @@ XCcg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ cascode gate decoupling
 XMen top enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=16 ps=24  $ enable, small drop
 XRref1 top cg vss sky130_fd_pr__res_high_po_0p69 l=8.6  $ with Rref2, M1 near 1.74 mA at tt
 XRref2 cg vbn vss sky130_fd_pr__res_high_po_0p69 l=13.6  $ puts cg near 1.42 V for swing at ld
-XM3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.05 nf=2 ad=0.44 as=0.88 pd=3.05 ps=6.1  $ 1:20 at the operating drain voltages, 2 um fingers track no better and need 30% more Iref
+XM3a vbn vbn m3s vss sky130_fd_pr__nfet_01v8 l=0.15 w=8.16 nf=6 ad=1.18 as=1.58 pd=8.16 ps=10.88  $ two M1-length devices in series, 5.4 times the area of one 3.05 um device for a third of its mismatch
+XM3b m3s vbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8.16 nf=6 ad=1.18 as=1.58 pd=8.16 ps=10.88  $ 8.16 um puts vbn where 3.05 um alone did, so M1 keeps 1.74 mA at tt
 XRb vbn g1 vss sky130_fd_pr__res_high_po_0p35 l=18  $ about 20 kohm, isolates the reference noise
 XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ reference decoupling
 XMoff vbn enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds M1 off when disabled

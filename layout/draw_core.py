@@ -30,16 +30,17 @@ GATE_GAP = 0.25
 GATE_BAR = 0.37
 TAP_GAP = 0.4
 TAP_HEIGHT = 0.47
+STACK_GAP = 1.0
 
-# sizes of the two cores, MIM sides and resistor lengths in um
+# sizes of the two cores, MIM sides, resistor lengths and M3's devices in series in um
 CORES = {
     "lna_core": {
         "m1_fingers": 40, "m2_fingers": 20, "ce_side": 23.4, "cin_side": 30.0, "cin_units": 6,
-        "rref1": 3.95, "rref2": 5.5,
+        "rref1": 3.95, "rref2": 5.5, "m3_devices": 1, "m3_width": 3.05, "m3_fingers": 2,
     },
     "lna_core_half": {
         "m1_fingers": 40, "m2_fingers": 20, "ce_side": 20.0, "cin_side": 26.8, "cin_units": 6,
-        "rref1": 8.6, "rref2": 13.6,
+        "rref1": 8.6, "rref2": 13.6, "m3_devices": 2, "m3_width": 8.16, "m3_fingers": 6,
     },
 }
 
@@ -668,7 +669,8 @@ def bias_device(sheet, bias, row_y, kind, width, fingers, gate_net, source_net, 
     return device
 
 
-def lna_core(layout, name, m1_fingers, m2_fingers, ce_side, cin_side, cin_units, rref1, rref2):
+def lna_core(layout, name, m1_fingers, m2_fingers, ce_side, cin_side, cin_units, rref1, rref2,
+             m3_devices, m3_width, m3_fingers):
     sheet = Sheet(layout, name)
 
     # input DC block, units in two columns on one bottom plate (g1) under one top sheet (rfin)
@@ -773,16 +775,27 @@ def lna_core(layout, name, m1_fingers, m2_fingers, ce_side, cin_side, cin_units,
     sheet.rect("met1", tap_m1.x1, tap_m1.y0, vss_x + 0.2, tap_m1.y1)
     bias.riser(vss_x, tap_m1.cy, "vss", "met1")
 
-    # mirror beside M1
+    # mirror beside M1, one device or a stack in series from vss (left) up to vbn (right)
     m3_vss = vss_x
-    m3_x = snap(bias.cursor + 0.5)
-    m3 = nfet(sheet, m3_x, m1_y, 3.05, 2)
-    bias.cursor = m3["box"].x1 + 0.6
-    bar_exit(sheet, m3["s"], m3_vss, bias, "vss")
-    tap_exit(sheet, m3["b"], m3_vss, bias, "vss")
+    x = snap(bias.cursor + 0.5)
+    stack = []
+    for _ in range(m3_devices):
+        stack.append(nfet(sheet, x, m1_y, m3_width, m3_fingers))
+        x = snap(stack[-1]["box"].x1 + STACK_GAP)
+    bias.cursor = stack[-1]["box"].x1 + 0.6
+    bar_exit(sheet, stack[0]["s"], m3_vss, bias, "vss")
+    tap_exit(sheet, stack[0]["b"], m3_vss, bias, "vss")
+
+    # The bars alternate along the stack, so that each link joins two bars at one height.
+    for index, (lower, upper) in enumerate(zip(stack, stack[1:])):
+        bar = "d" if index % 2 == 0 else "s"
+        hline(sheet, "met2", lower[bar].x1, upper[bar].x0, lower[bar].cy, lower[bar].y1 - lower[bar].y0)
+        hline(sheet, "met1", lower["g"].x1, upper["g"].x0, lower["g"].cy, 0.29)
+        hline(sheet, "met1", lower["b"].x1, upper["b"].x0, lower["b"].cy, lower["b"].y1 - lower["b"].y0)
+    top = stack[-1]
     vbn_x = bias.take()
-    bar_exit(sheet, m3["d"], vbn_x, bias, "vbn")
-    gate_exit(sheet, m3["g"], vbn_x, bias, "vbn")
+    bar_exit(sheet, top["d" if m3_devices % 2 else "s"], vbn_x, bias, "vbn")
+    gate_exit(sheet, top["g"], vbn_x, bias, "vbn")
 
     # devices of the bias in one row above the tracks
     row_y = snap(bias.track_y("g1") + 3.0)
