@@ -1,7 +1,7 @@
 * board parts for the benches, not part of the IP
 .param w0 = {2*3.14159265*920e6}
 .param lg_value = 22n
-.param lg_half_value = 29n
+.param lg_half_value = 28.9n
 .param ls_value = 3.3n
 .param ld_value = 8n
 

@@ -8,7 +8,7 @@ XCin3 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
 XCin4 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
 XCin5 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
 XCin6 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  $ DC block
-XCe g1 ls sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ with the drawn gate wiring and Lg 29 nH, centres Sdd11 between ss_hot and ff_cold
+XCe g1 ls sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ with the drawn gate wiring and Lg 28.9 nH, centres Sdd11 between ss_hot and ff_cold
 XM1 mid g1 ls vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40 ad=11.6 as=12.18 pd=80 ps=84  $ lna_core's width at 0.56 of its current, so Cgs keeps its share of Ct
 XM2 ld cg mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=5.8 as=6.4 pd=40 ps=44  $ as lna_core, for M1 headroom
 
