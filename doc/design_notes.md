@@ -686,7 +686,8 @@ where the two bits differ, and an imbalance of 1.22 dB.
 
 Two lna_core halves at full current drew 6.51 mA after done at tt, over the specification's
 4.4 mA. Each half is now `lna_core_half`, which keeps lna_core's M1 (80 um in 40 fingers), M2 and
-M3 and runs them at about 0.56 of the current. Only the reference resistors grow (Rref1 8.6 um and
+M3 and runs them at about 0.56 of the current (M3 was later stacked, The reference device under
+mismatch, below). Only the reference resistors grow (Rref1 8.6 um and
 Rref2 13.6 um of 0.69 um high-po, against 3.95 and 5.5 um), so M1 carries 1.74 mA at tt with a gm
 of 17.9 mS, 0.77 of lna_core's. We kept the widths because Ct is mostly Ce's MIM, which the kit
 moves by +11.5% and -11.1% at the cap corners while Cgs moves by about 4%. A core scaled down in
@@ -740,6 +741,109 @@ would draw about 3.85 mA after done at tt. The two halves' IIP3 on transistors i
 CPU-minutes a corner), 2 to 4 dB above the single-ended core's own, because each half carries half
 the power.
 
+### The reference device under mismatch
+
+Both halves take their gate bias from one `vbn`, set by the two M3 diodes and their reference
+strings, so a threshold offset of M3 moves both M1 currents together, while M1's own offsets average
+over the two halves. In this install the kit's `nfet_01v8` draws its mismatch as one `delvto` term,
+3.356 mV um over sqrt(l w mult) times (0.008 8/l + 0.992)(0.035 7/w + 0.965)(0.001 56/(w l) + 0.999)
+with w the total width (its oxide term is commented out). That is 8.25 mV for the first M3 (3.05 by
+0.15 um) and 1.34 mV for M1, so M3 set the spread of the variant's current.
+
+`make -j3 idd-seeds` measures that spread. Each seed is an operating point of `cal_diff`'s own
+netlist (benches/cal_diff_netlist.sp, which both decks include), where `d_cosim` holds the search's
+outputs at zero, so fast and det_en are low as after done. On 75c428a the operating point reads
+3.6417 mA at tt, and a scratch copy of `cal_diff` with no tone reads 3.6423 mA after done, so the
+calibration tone alone adds the rest of `cal_diff`'s 3.7007 mA. The bench takes that share (0.059
+mA) from a nominal `cal_diff` run and adds it to every seed. It runs 100 batches of two seeds, and
+batch S draws the seeds 10000 S + 1 and 10000 S + 2, so `make idd-confirm IDD_BATCH=S` runs
+`cal_diff` at exactly the seeds of one batch. Each seed's thresholds come from `show` and are
+compared with the nominal run. A stack's threshold is the mean of its devices'. Seeds 1 and 2 read
+3.560 and 3.734 mA, where `make diff-cases` had read 3.562 and 3.733 mA from `cal_diff` on d901cbc.
+
+| figure, 200 seeds at tt, extracted half | one M3 of 3.05 um (75c428a) | two of 8.16 um in series (fd851d6) |
+|---|---|---|
+| supply current after done, nominal | 3.701 mA | 3.693 mA |
+| mean and sigma over the seeds | 3.699 and 0.151 mA | 3.692 and 0.073 mA |
+| mean plus four sigma | 4.303 mA | 3.982 mA |
+| the same with the search's 0.151 mA after done | 4.454 mA | 4.133 mA |
+| M3's threshold offset, sigma, halves p and n | 7.97 and 8.20 mV | 3.02 and 3.12 mV (mean of the stack) |
+| the kit's sigma for that M3 | 8.25 mV | 4.47 mV a device, 3.16 mV for the mean of two |
+| M1's threshold offset, sigma, halves p and n | 1.25 and 1.34 mV | 1.24 and 1.23 mV |
+| `vbn` offset, sigma | 4.63 mV | 2.03 mV |
+| M1's current, sigma, each half | 0.076 and 0.079 mA | 0.039 mA |
+| highest seed | 240001, 4.115 mA | 580002, 3.897 mA |
+
+Both columns are `make -j3 idd-seeds` at the commits named, and a sigma from 200 seeds is uncertain
+by about 5%. The search's current is `make logic-power`'s figure after done with the clock running
+(typical Liberty). The measured sigmas of M3 and M1 lie 0 to 8% below the kit's. The run took 654 s
+of CPU time (user plus system, 216 s of wall time on three cores), of which one nominal `cal_diff`
+run is about 205 s, and the first one 740 s (252 s). One batch of two operating points costs about 5
+s. `make idd-confirm` costs two `cal_diff` runs, about 7 CPU-minutes (215 s of wall time on two
+cores). The highest seeds run as `cal_diff`:
+
+| seed | M3 | this bench | `cal_diff` idd_done_ma | difference |
+|---|---|---|---|---|
+| 240001 | one of 3.05 um | 4.1148 mA | 4.1079 mA | -0.007 mA |
+| 240002 | one of 3.05 um | 3.8427 mA | 3.8401 mA | -0.003 mA |
+| 580002 | two of 8.16 um | 3.8972 mA | 3.8937 mA | -0.004 mA |
+| 580001 | two of 8.16 um | 3.7598 mA | 3.7586 mA | -0.001 mA |
+| 410001 | two of 8.16 um | 3.8523 mA | 3.8497 mA | -0.003 mA |
+| 410002 | two of 8.16 um | 3.6212 mA | 3.6225 mA | +0.001 mA |
+| 20002 | two of 8.16 um | 3.8423 mA | 3.8398 mA | -0.003 mA |
+| 20001 | two of 8.16 um | 3.8231 mA | 3.8209 mA | -0.002 mA |
+
+Each pair is one `make idd-confirm IDD_BATCH=S` after the run of its column (batches 24, 58, 41 and
+2), and every seed of the last three batches locked code 7. The tone's share falls by a few
+microamperes at the highest currents, so the bench reads a little high there.
+
+The candidates were chosen on the schematic (`make -j3 idd-seeds IDD_SCHEMATIC=1` on scratch copies
+of 45e9c88 with M3 edited), each with M3's width set so that `vbn` and M1's current at tt stay where
+they were with Rref unchanged. At the first device's W/L the longer devices put M1 at 1.33 mA (6.1
+by 0.3 um) and 1.07 mA (9.15 by 0.45 um), because a longer nfet's threshold is 84 to 111 mV lower,
+and a stack of two 6.1 um devices put it at 2.11 mA. M1's current at each corner comes from the
+nominal operating point of the same bench (`signoff sim benches/idd_seeds.toml idd_nominal --corner
+C --schematic`), which gives the same figures as the merged extraction:
+
+| M3 | gate area | kit's sigma | sigma of M3, p and n | M1 at tt | sigma of the current | mean plus four sigma, with the search | M1 at ss_cold, ss_hot, ff_cold, ff_hot |
+|---|---|---|---|---|---|---|---|
+| one of 3.05 by 0.15 um, nf 2 | 0.46 um2 | 8.25 mV | 8.47 and 8.86 mV | 1.741 mA | 0.173 mA | 4.572 mA | 1.328, 1.416, 2.151, 2.248 mA |
+| one of 4.76 by 0.3 um, nf 4 | 1.43 um2 | 3.57 mV | 3.66 and 3.83 mV | 1.749 mA | 0.082 mA | 4.210 mA | 1.123, 1.301, 2.519, 2.387 mA |
+| one of 5.88 by 0.45 um, nf 6 | 2.65 um2 | 2.40 mV | 2.46 and 2.58 mV | 1.774 mA | 0.061 mA | 4.171 mA | 1.059, 1.355, 2.451, 2.540 mA |
+| two of 8.16 by 0.15 um in series, nf 6 | 2.45 um2 | 3.16 mV | 2.97 and 2.92 mV | 1.736 mA | 0.067 mA | 4.110 mA | 1.333, 1.333, 2.315, 2.265 mA |
+| three of 12.68 by 0.15 um in series, nf 8 | 5.71 um2 | 2.02 mV | 1.98 and 1.94 mV | 1.749 mA | 0.053 mA | 4.081 mA | 1.335, 1.333, 2.360, 2.273 mA |
+
+The long single devices do not share M1's short-channel threshold, so M1's current swings from 1.06
+to 2.54 mA over the corners where the first M3 gave 1.33 to 2.25 mA. Stacks of M1-length devices
+keep ss_cold and ff_hot where they were and lose the first M3's temperature slope, which takes M1 6%
+lower at ss_hot and 8% higher at ff_cold. We took the stack of two, which leaves 0.14 mA under 4.25
+mA on the schematic at less than half the area of the stack of three. Both devices are 8.16 um in 6
+fingers of 1.36 um, drawn side by side beside M1 with the link between them on met2, and the merged
+extraction keeps them as two devices in series. The cell grows from 144.7 to 149.5 um in width.
+`vbn` at tt is 857.8 mV against 858.1 mV, so the bleeds of `peak_det_diff` keep their currents.
+
+M1's lower current at ss_hot and higher one at ff_cold both moved the match away from 50 ohm, by
+about 0.3 dB at each end (`rf_diff`, extracted): -10.93 dB at ss_hot and -11.21 dB at ff_cold with
+Lg 29 nH, against -11.23 and -11.44 dB before. Lg then centres the two again:
+
+| Lg | Sdd11, ss_hot | Sdd11, ff_cold | noise figure, ss_hot |
+|---|---|---|---|
+| 29 nH | -10.93 dB | -11.21 dB | 2.913 dB |
+| 28.9 nH | -11.08 dB | -11.09 dB | 2.902 dB |
+| 28.8 nH | -11.24 dB | -10.97 dB | 2.892 dB |
+
+With 28.9 nH the half alone (`signoff run signoff/core.toml`, which passes DRC and LVS) reads -11.64
+dB at ss_hot, -11.49 dB at ff_cold and -26.38 dB at tt. `rf_diff` at all five corners reads Sdd11
+-24.27, -13.04, -11.08, -11.09 and -12.28 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), a noise figure
+of 2.902 dB at ss_hot, common-mode rejection of 22.65 dB or more, an imbalance of 0.331 dB at most,
+a phase error of 4.24 degrees at most and mu of 1.0012 or more. `cal_diff` at tt locks code 7 with
+the worse half 0.716% off, a margin of 28.79 mV, a gain of 23.48 dB and 3.693 mA after done. At
+ss_hot it locks code 2, 0.883% off, with a margin of 15.46 mV (15.94 mV before) and a gain of 22.09
+dB. These are `signoff sim signoff/rfid_lna.toml BENCH --corner C` on fd851d6.
+
+lna_core keeps its M3, because CI's ten seeds of the single-ended `cal` read 3.14 to 3.55 mA, far
+from 4.4 mA.
+
 ### Failures met in the variant
 
 | failure | cause | fix |
@@ -754,6 +858,9 @@ the power.
 | `.noise` in `rf_diff` gave no spectra | `onoise_spectrum` and `inoise_spectrum` were not in `.save` | saved |
 | the first cut of lna_core_half (Ce 20 um, Lg 29.5 nH, schematic) read Sdd11 -6.73 dB at ff_cold | Re(Zin) rose to about 69 ohm a half with the MIM low and gm high, and the loop turned capacitive | Ce and Lg centred between ss_hot and ff_cold |
 | the schematic's centring (Ce 23 um, Lg 26.5 nH) read -7.3 dB at ss_hot on the drawn half | the gate wiring of M1's 40 fingers adds about what 3 um of Ce side would | Ce 20 um and Lg 29 nH, centred on the extraction |
+| M3 as one device of 0.3 or 0.45 um at the first M3's W/L put M1 at 1.33 and 1.07 mA at tt | a longer nfet's threshold is 84 to 111 mV lower than at 0.15 um | width cut to 4.76 and 5.88 um, and both set aside because M1's current then spread from 1.06 to 2.54 mA over the corners |
+| M3 as two 6.1 um devices in series put M1 at 2.11 mA at tt | the pair needed 22 mV more gate voltage than one device of the same W/L for the same reference current | 8.16 um a device |
+| the stacked M3 moved Sdd11 by about 0.3 dB at ss_hot and ff_cold (-10.93 and -11.21 dB) | M1's current lost the first M3's temperature slope, 6% lower at ss_hot and 8% higher at ff_cold, and Re(Zin) follows gm | Lg 28.9 nH, which centres the two corners at -11.08 and -11.09 dB |
 
 ## Model
 
