@@ -96,6 +96,7 @@ resistor and capacitor corners, the fast ones the low.
 | supply current after done | at most 4.4 mA at tt | 3.27 mA | | | extraction | CI, `cal` |
 | IIP3 | at least -12 dBm (stretch -8 dBm) | -2.21 dBm | -5.14 dBm | ss_hot | model | CI, `model` |
 | model against transistors, 920 MHz gain, worst of all 16 codes | at most 0.5 dB | 0.210 dB | 0.242 dB | ss_cold | model and extraction | CI, `model` |
+| input P1dB, 920 MHz, best code (tt and ss_hot only) | | -13.23 dBm | -14.79 dBm | ss_hot | extraction (model -12.22 and -14.77 dBm) | `make iip3-transistors` on 719d9ee |
 | tank centre, en raised 300 ns after reset release (own row) | within 3% | 0.23% | 0.75% | ss_cold | extraction | CI, `cal_en_late` |
 | tank centre, Ld 5% high (own row, ss corners) | within 3% | | 0.88% | ss_cold | extraction | CI, `cal_ld_high` |
 | detector margin over six sigma of the decision threshold (own row) | at least 10.8 mV | 21.87 mV | 17.96 mV | ff_hot | extraction | CI, `cal` |
@@ -143,7 +144,20 @@ within 1 +- 0.05 and 3 +- 0.15.
 | ff_hot | 13 | 0.196 dB (0) | 0.002 dB | -1.63 dBm | -11.8 dBm | none |
 
 The gain errors compare the `model` bench's small-signal AC at 920 MHz without the detector on
-`ld`, so its best code can differ from the `cal` run's. P1dB comes from a single tone into the model.
+`ld`, so its best code can differ from the `cal` run's. P1dB in this table comes from one tone at
+920 MHz into the model. The transistors' own sweep (`make iip3-transistors` on commit 719d9ee, one
+tone at 920 MHz from -30 to 0 dBm in 1 dB steps into the extracted core and bank at the best code,
+gain referred to the available power) reads:
+
+| corner | transistors | model | model less transistors |
+|---|---|---|---|
+| tt, code 7 | -13.23 dBm | -12.22 dBm | +1.01 dB |
+| ss_hot, code 2 | -14.79 dBm | -14.77 dBm | +0.01 dB |
+
+M1 sets P1dB at both corners, when the swing of its drain at the cascode node uses up its headroom
+above saturation, while `ld` still swings well inside M2's (design notes, P1dB from the
+transistors). Referred to the port's own voltage, which falls as M1 compresses, the same sweep
+loses 1 dB only near -7.7 dBm at tt and -12.0 dBm at ss_hot.
 The gate swing at tt is 2.52 times the port voltage, against 2Q = 2.71 from the fitted Ct alone
 (`gate_swing` of `signoff sim signoff/rfid_lna.toml model --corner tt`).
 
@@ -296,11 +310,11 @@ The search and its timing are those of the single-ended IP.
 
 ### Board parts
 
-Each half takes Lg 29 nH (Q 30), Ls 3.3 nH (Q 15) and Ld 8 nH (Q 8). The single-ended IP keeps its
+Each half takes Lg 28.9 nH (Q 30), Ls 3.3 nH (Q 15) and Ld 8 nH (Q 8). The single-ended IP keeps its
 Lg of 22 nH. The mixer input is 2 kohm in parallel with 150 fF on each side to vss. One code serves
 both halves, so Ld_p and Ld_n must be a pair matched within 1%, or one centre-tapped differential
 inductor, and Lg_p and Lg_n a pair matched within 0.5%. With Ld_n 1% and Lg_n 0.5% off in the same
-direction, the phase between the halves is at most 4.23 degrees (CI's `rf_diff` runs of d901cbc).
+direction, the phase between the halves is at most 4.24 degrees (CI's `rf_diff` runs of a7a3e39).
 With Ld_n 2% and Lg_n 1% off, the common-mode rejection, balance and phase rows are missed (16.7 dB,
 0.64 dB and 8.4 degrees at tt, `make diff-cases` on commit d901cbc).
 
@@ -308,33 +322,35 @@ With Ld_n 2% and Lg_n 1% off, the common-mode rejection, balance and phase rows 
 
 | figure | bound (own row) | tt | worst | at | bench |
 |---|---|---|---|---|---|
-| differential gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.48 dB | 22.14 dB | ss_hot | `cal_diff` |
-| tone gain of the whole circuit after done | | 23.48 dB | 22.11 dB | ss_hot | `cal_diff` |
-| noise figure, balanced 100 ohm source | at most 3.5 dB | 1.87 dB | 2.86 dB | ss_hot | `rf_diff` |
-| Sdd11, 910 to 930 MHz, all 16 codes | at most -10 dB | -24.65 dB | -11.23 dB | ss_hot | `rf_diff` |
+| differential gain, port to mixer input, 920 MHz, after calibration | at least 13 dB | 23.48 dB | 22.09 dB | ss_hot | `cal_diff` |
+| tone gain of the whole circuit after done | | 23.48 dB | 22.05 dB | ss_hot | `cal_diff` |
+| noise figure, balanced 100 ohm source | at most 3.5 dB | 1.87 dB | 2.90 dB | ss_hot | `rf_diff` |
+| Sdd11, 910 to 930 MHz, all 16 codes | at most -10 dB | -24.27 dB | -11.08 dB | ss_hot | `rf_diff` |
 | tank centre after calibration, worse half | within 3% | 0.72% (code 7) | 0.88% | ss_hot | `cal_diff` |
-| detector margin | at least 10.8 mV | 28.78 mV | 15.94 mV | ss_hot | `cal_diff` |
+| detector margin | at least 10.8 mV | 28.79 mV | 15.46 mV | ss_hot | `cal_diff` |
 | calibration done after reset release | at most 2 us | 1.6252 us | 1.6253 us | ss_cold | `cal_diff` |
-| supply current after done | at most 4.4 mA at tt | 3.70 mA | | | `cal_diff` |
-| common-mode rejection at 920 MHz | at least 20 dB | 22.71 dB | 22.66 dB | ss_hot | `rf_diff` |
+| supply current after done | at most 4.4 mA at tt | 3.69 mA | | | `cal_diff` |
+| common-mode rejection at 920 MHz | at least 20 dB | 22.71 dB | 22.65 dB | ss_hot | `rf_diff` |
 | gain between the halves, all codes | at most 0.5 dB | 0.32 dB | 0.33 dB | ff_cold | `rf_diff` |
-| phase between the halves from 180 degrees, all codes | at most 5 degrees | 4.19 degrees | 4.23 degrees | ss_hot | `rf_diff` |
-| mu of the differential two-port, 0.1 to 5 GHz, all codes | at least 1 | 1.0016 | 1.0013 | ss_hot | `rf_diff` |
-| IIP3 of the two halves on transistors, balanced | at least -12 dBm | -0.13 dBm | -1.08 dBm | ss_hot | `make iip3-transistors` |
+| phase between the halves from 180 degrees, all codes | at most 5 degrees | 4.19 degrees | 4.24 degrees | ss_hot | `rf_diff` |
+| mu of the differential two-port, 0.1 to 5 GHz, all codes | at least 1 | 1.0016 | 1.0012 | ss_hot | `rf_diff` |
+| IIP3 of the two halves on transistors, balanced | at least -12 dBm | -0.13 dBm | -0.93 dBm | ss_hot | `make iip3-transistors` |
+| input P1dB of the two halves on transistors, balanced | | -9.98 dBm | -11.00 dBm | ss_hot | `make iip3-transistors` |
 
-Every figure but the IIP3 comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on a fresh
-clone of commit d901cbc, with lna_core_half and tank_bank extracted and the other blocks on the
-schematic, as for the single-ended IP. The IIP3 comes from `make iip3-transistors` on the same
-commit, outside CI, at the code of highest gain with equal halves. The supply current after done
-is 2.85 mA at ss_cold, 3.01 mA at ss_hot, 4.57 mA at ff_cold and 4.75 mA at ff_hot.
+Every figure but the IIP3 and P1dB comes from `signoff run signoff/rfid_lna.toml` in `.ci/run` on
+a fresh clone of commit a7a3e39, with lna_core_half and tank_bank extracted and the other blocks on
+the schematic, as for the single-ended IP. The IIP3 and P1dB come from `make iip3-transistors` on
+the same commit, outside CI, at the code of highest gain with equal halves, one tone at 920 MHz for
+P1dB. There is no model of lna_core_half, so no model figure stands beside them. The supply current
+after done is 2.86 mA at ss_cold, 2.85 mA at ss_hot, 4.89 mA at ff_cold and 4.79 mA at ff_hot.
 
 | corner | found code | centre, p half | centre, n half | margin | highest held level |
 |---|---|---|---|---|---|
-| tt | 7 | 921.85 MHz | 926.58 MHz | 28.78 mV | 0.437 V |
-| ss_cold | 2 | 923.08 MHz | 927.82 MHz | 27.74 mV | 0.402 V |
-| ss_hot | 2 | 923.33 MHz | 928.07 MHz | 15.94 mV | 0.360 V |
-| ff_cold | 14 | 916.63 MHz | 921.32 MHz | 31.61 mV | 0.499 V |
-| ff_hot | 14 | 916.84 MHz | 921.54 MHz | 22.07 mV | 0.430 V |
+| tt | 7 | 921.86 MHz | 926.59 MHz | 28.79 mV | 0.437 V |
+| ss_cold | 2 | 923.08 MHz | 927.82 MHz | 27.77 mV | 0.403 V |
+| ss_hot | 2 | 923.38 MHz | 928.12 MHz | 15.46 mV | 0.355 V |
+| ff_cold | 14 | 916.58 MHz | 921.27 MHz | 32.08 mV | 0.505 V |
+| ff_hot | 14 | 916.85 MHz | 921.54 MHz | 22.13 mV | 0.431 V |
 
 Every figure is the worse of Ld_n 1% above and 1% below Ld_p, with Lg_n 0.5% off in the same
 direction (`rf_diff`), or comes with Ld_n 1% below Ld_p and Lg_n 0.5% below Lg_p (`cal_diff`). The
@@ -353,14 +369,30 @@ commit d901cbc, typical Liberty at 1.8 V, 10 ns clock, activities in transitions
 | during the search | each flop at the toggle rate of its state in the search (count bit 0 once a cycle, halving per bit) | 0.174 mA |
 | after done, clock running | data static, only the clock tree and the flops' clock pins | 0.151 mA |
 
-So the chip draws about 3.85 mA after done at tt, inside the specification's 4.4 mA. The clock is
+So the chip draws about 3.84 mA after done at tt, inside the specification's 4.4 mA. The clock is
 not yet stopped after done, so the second line still counts the whole clock tree.
 
+Both halves take their bias from one reference, whose diode M3 is two M1-length devices in series,
+so a mismatch draw moves both currents together. Over 200 fixed mismatch seeds at tt the analog
+current after done spreads as follows (`make -j3 idd-seeds` on commit fd851d6, extracted
+lna_core_half, each seed an operating point of `cal_diff`'s netlist with the tone's share added):
+
+| supply current after done, tt | analog blocks | with the search's 0.151 mA |
+|---|---|---|
+| nominal | 3.69 mA | 3.84 mA |
+| mean over 200 seeds | 3.69 mA | 3.84 mA |
+| sigma over 200 seeds | 0.073 mA | |
+| mean plus four sigma | 3.98 mA | 4.13 mA |
+| highest seed (580002), confirmed by `cal_diff` | 3.89 mA | 4.04 mA |
+
+A sigma from 200 seeds is uncertain by about 5%. Use 4.13 mA as the maximum at tt over mismatch.
+
 The search keeps the code nearest the carrier at every corner. At ten fixed mismatch seeds at tt
-the supply current after done reads 3.53 to 3.94 mA, the gain between the halves 0.32 to 0.38 dB
-and the phase error 4.17 to 4.28 degrees. A common-mode carrier 6 dB below each half's share, in
-antiphase with the tone on the p line, leaves the found code at 7 with a margin of 44.4 mV at tt.
-These come from `make diff-cases` on commit d901cbc.
+the supply current after done read 3.53 to 3.94 mA, the gain between the halves 0.32 to 0.38 dB
+and the phase error 4.17 to 4.28 degrees, and a common-mode carrier 6 dB below each half's share,
+in antiphase with the tone on the p line, left the found code at 7 with a margin of 44.4 mV at tt.
+These come from `make diff-cases` on commit d901cbc, with the earlier single M3, and were not run
+again with the stacked M3.
 
 ![Differential gain and Sdd11 at every code](diff_gain_sdd11.png)
 
@@ -375,14 +407,14 @@ rules) and LVS in `signoff run signoff/core.toml`.
 | block | area | extracted wiring capacitance |
 |---|---|---|
 | lna_core | 14430 um2 | 1211 fF |
-| lna_core_half | 13327 um2 | 1085 fF |
+| lna_core_half | 13766 um2 | 1095 fF |
 | tank_bank | 9104 um2 | 475 fF |
 | cal_search (stock flow) | 6400 um2 (80 by 80 um die) | |
 
-The areas and wiring come from CI's `signoff run signoff/core.toml` on commit d901cbc, which also
+The areas and wiring come from CI's `signoff run signoff/core.toml` on commit a7a3e39, which also
 judges three rows of our own on the drawn blocks alone: S11 of lna_core and of lna_core_half with
-one fixed MIM as the tank (-12.29 and -11.62 dB, bound -11 dB) and the largest step of tank_bank on
-an 8 nH inductor (1.37%, bound 1.5%).
+one fixed MIM as the tank (-12.29 dB at ss_hot and -11.49 dB at ff_cold, bound -11 dB) and the
+largest step of tank_bank on an 8 nH inductor (1.37%, bound 1.5%).
 
 ![tank_bank](tank_bank.png)
 
