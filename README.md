@@ -32,17 +32,18 @@ reader without a balun, with two amplifier halves and one search (Differential v
 
 ## Results
 
-lna_core and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS (`signoff run
-signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates their
-capacitance-only extraction, with each transistor's fingers merged into one device by `make
+lna_core, lna_core_half and tank_bank are drawn by `layout/draw_core.py` and pass DRC and LVS
+(`signoff run signoff/core.toml`). Every bench of `signoff run signoff/rfid_lna.toml` simulates
+their capacitance-only extraction, with each transistor's fingers merged into one device by `make
 extracted`, while the detector, the level amplifier, the samplers, the
 preamplifier, the comparator, the multiplexer and the search stay schematic (transistors with
 junction areas and estimated wire loads). The figures below come from that run, in `.ci/run` on a
 fresh clone of commit a77f203, on the five corners of the specification and ten fixed mismatch
 seeds at tt. That run ended in SIGNOFF PASS and took 61.7 CPU-minutes (10 minutes on 8 cores).
 CI's run of commit df035e4, which adds the differential variant, gave the same figures for these
-rows and took 88.6 CPU-minutes (14 minutes on 8 cores), and that of d901cbc, with the variant on
-its half-current core, gave them again in 93.1 CPU-minutes (15.5 minutes on 8 cores). The datasheet gives every figure at each
+rows and took 88.6 CPU-minutes (14 minutes on 8 cores), that of d901cbc, with the variant on
+its half-current core, gave them again in 93.1 CPU-minutes (15.5 minutes on 8 cores), and that of
+a7a3e39, with the variant's stacked reference device, in 80.8 CPU-minutes. The datasheet gives every figure at each
 corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks
 on the schematic, which signoff's own table calls "met on the schematic" because not every block is
@@ -70,12 +71,12 @@ drawn.
 | routed search: DRC and antenna violations | none | 0 | | | stock OpenROAD flow |
 | routed search: worst slack with a 5% derate, slow and fast corners | 0 ns or more | 0.623 and 0.156 ns | hold | | stock OpenROAD flow |
 
-`signoff/core.toml` adds one row on each drawn block alone (CI's run of d901cbc):
+`signoff/core.toml` adds one row on each drawn block alone (CI's run of a7a3e39):
 
 | row | bound | worst | corner | at tt |
 |---|---|---|---|---|
 | S11 of lna_core with one fixed MIM as its tank | -11 dB or less | -12.29 dB | ss_hot | -24.80 dB |
-| S11 of lna_core_half with one fixed MIM as its tank, Lg 29 nH | -11 dB or less | -11.62 dB | ss_hot | -25.55 dB |
+| S11 of lna_core_half with one fixed MIM as its tank, Lg 28.9 nH | -11 dB or less | -11.49 dB | ff_cold | -26.38 dB |
 | largest step of tank_bank on an 8 nH inductor | 1.5% or less | 1.37% | ss_cold | 1.33% |
 
 The tank centre is where the admittance at `ld` has no imaginary part, which is the frequency a
@@ -127,7 +128,7 @@ The layouts, made from the GDS by `make plots`:
 `rfid_lna_diff` is built from the same leaf cells for a reader without a balun. Each half is
 `lna_core_half`, lna_core's transistors at about 0.56 of its current with a smaller Ce and Cin,
 drawn by the same layout script. Both halves share one bias reference. Each is matched to 50 ohm
-by its own board Lg (29 nH) and Ls (3.3 nH), so the balanced input is 100 ohm, and both banks take
+by its own board Lg (28.9 nH) and Ls (3.3 nH), so the balanced input is 100 ohm, and both banks take
 the one code from the one code_mux. `peak_det_diff` has a follower on each half into one `vdet`,
 and `level_amp_diff` gives about 1.5 times `level_amp`'s gain at the same no-signal output,
 because a balanced -25 dBm carrier leaves each half 3 dB below the single-ended IP.
@@ -143,33 +144,39 @@ because a balanced -25 dBm carrier leaves each half 3 dB below the single-ended 
 Its rows are our own and take the specification's bounds. `cal_diff` calibrates on the balanced
 carrier with Ld_n 1% and Lg_n 0.5% below Ld_p and Lg_p, and `rf_diff` runs every code into the
 mixer loads with Ld_n 1% and Lg_n 0.5% above and below and reports the worse. The figures come from
-`.ci/run` on a fresh clone of commit d901cbc, with lna_core_half and tank_bank extracted, at the
+`.ci/run` on a fresh clone of commit a7a3e39, with lna_core_half and tank_bank extracted, at the
 five corners:
 
 | row | bound | worst | corner | at tt | bench |
 |---|---|---|---|---|---|
-| differential gain at 920 MHz after calibration | 13 dB or more | 22.14 dB | ss_hot | 23.48 dB | `cal_diff` |
-| noise figure, balanced 100 ohm source | 3.5 dB or less | 2.86 dB | ss_hot | 1.87 dB | `rf_diff` |
-| Sdd11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.23 dB | ss_hot | -24.65 dB | `rf_diff` |
+| differential gain at 920 MHz after calibration | 13 dB or more | 22.09 dB | ss_hot | 23.48 dB | `cal_diff` |
+| noise figure, balanced 100 ohm source | 3.5 dB or less | 2.90 dB | ss_hot | 1.87 dB | `rf_diff` |
+| Sdd11 from 910 to 930 MHz, all 16 codes | -10 dB or less | -11.08 dB | ss_hot | -24.27 dB | `rf_diff` |
 | tank centre after calibration, worse half | within 3% | 0.88% | ss_hot | 0.72% (code 7) | `cal_diff` |
-| detector margin | 10.8 mV or more | 15.94 mV | ss_hot | 28.78 mV | `cal_diff` |
+| detector margin | 10.8 mV or more | 15.46 mV | ss_hot | 28.79 mV | `cal_diff` |
 | calibration done after reset release | 2 us or less | 1.6253 us | ss_cold and ss_hot | 1.6252 us | `cal_diff` |
-| supply current after done | 4.4 mA or less at tt | | | 3.70 mA | `cal_diff` |
-| common-mode rejection | 20 dB or more | 22.66 dB | ss_hot | 22.71 dB | `rf_diff` |
+| supply current after done | 4.4 mA or less at tt | | | 3.69 mA | `cal_diff` |
+| common-mode rejection | 20 dB or more | 22.65 dB | ss_hot | 22.71 dB | `rf_diff` |
 | gain between the halves, all codes | 0.5 dB or less | 0.33 dB | ff_cold | 0.32 dB | `rf_diff` |
-| phase between the halves from 180 degrees, all codes | 5 degrees or less | 4.23 degrees | ss_hot | 4.19 degrees | `rf_diff` |
-| mu of the differential two-port, 0.1 to 5 GHz | 1 or more | 1.0013 | ss_hot | 1.0016 | `rf_diff` |
+| phase between the halves from 180 degrees, all codes | 5 degrees or less | 4.24 degrees | ss_hot | 4.19 degrees | `rf_diff` |
+| mu of the differential two-port, 0.1 to 5 GHz | 1 or more | 1.0012 | ss_hot | 1.0016 | `rf_diff` |
 
 The supply current leaves out the search's cells, which `d_cosim` does not draw. OpenROAD's power
 report puts them at 0.17 mA during the search and 0.15 mA after done with the clock still running
-(`make logic-power` on commit d901cbc, typical Liberty), so the chip draws about 3.85 mA at tt. The
+(`make logic-power` on commit d901cbc, typical Liberty), so the chip draws about 3.84 mA at tt.
+The reference diode M3 that both halves share is two M1-length devices in series, so that a
+mismatch draw moves the halves' current about half as far as the single device did. Over 200 fixed
+mismatch seeds at tt the current after done has a mean of 3.69 mA and a sigma of 0.073 mA, and
+mean plus four sigma with the search's 0.151 mA is 4.13 mA, against 4.45 mA with the single device
+(`make -j3 idd-seeds` on commits fd851d6 and 75c428a). The
 two inductors Ld_p and Ld_n must match within 1% (or be one centre-tapped inductor), because one
 code serves both tanks, and Lg_p and Lg_n within 0.5%. At twice those the common-mode, balance and
 phase rows are missed (`make diff-cases`). At ten mismatch seeds of `cal_diff` and `rf_diff` at
-tt the supply current after done reads 3.53 to 3.94 mA, the gain between the halves 0.32 to
+tt the supply current after done read 3.53 to 3.94 mA, the gain between the halves 0.32 to
 0.38 dB and the phase error 4.17 to 4.28 degrees, and a common-mode carrier 6 dB below each half's
-share leaves the search on the same code (`make diff-cases` on commit d901cbc, design notes). The
-two halves' IIP3 on transistors is -1.08 dBm at ss_hot (`make iip3-transistors` on d901cbc). One `cal_diff`
+share left the search on the same code (`make diff-cases` on commit d901cbc, with the single M3,
+not run again). The two halves' IIP3 on transistors is -0.93 dBm at ss_hot and their input P1dB
+-11.00 dBm, balanced (`make iip3-transistors` on a7a3e39). One `cal_diff`
 run took 226 to 262 seconds of wall time in CI's run of d901cbc, where eight runs shared eight
 cores, and one `rf_diff` run 12 to 47 (design notes, CPU time).
 
