@@ -186,18 +186,20 @@ cores, and one `rf_diff` run 12 to 47 (design notes, CPU time).
 |---|---|
 | `make` | builds the search for d_cosim and the layout, then runs the whole circuit (`cal` bench) at tt, printing the found code, done time, centre error, gain, supply current and each code's held level |
 | `make test` | everything that CI runs: the pytest tests of the measurements, the search's testbench in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rfid_lna.toml` |
-| `make layout` | draws lna_core and tank_bank into build/gds |
-| `make extracted` | extracts both (`signoff extract`) and merges each transistor's fingers into one device, into build/extracted/merged, for every bench of `signoff/rfid_lna.toml` |
+| `make layout` | draws lna_core, lna_core_half and tank_bank into build/gds |
+| `make extracted` | extracts the three (`signoff extract`) and merges each transistor's fingers into one device, into build/extracted/merged, for every bench of `signoff/rfid_lna.toml` |
 | `make devices` | draws one device of each kind with the same script and runs DRC and LVS on them |
 | `make plots` | renders the layouts into doc/ |
 | `make rf` | the core and bank over all 16 codes at tt (S11, noise figure, mu, tank centres) |
 | `make cal-diff` | the differential variant calibrating at tt (`cal_diff` bench) |
 | `make rf-diff` | the differential variant at every code at tt (`rf_diff` bench: noise figure, Sdd11, common-mode rejection, balance, mu) |
 | `make -k -j3 diff-cases` | the variant's recorded cases at tt, outside CI: `cal_diff` and `rf_diff` at ten mismatch seeds (`DIFF_SAMPLES=2` for fewer), Ld 2% apart, and a common-mode carrier, into build/diff_cases. build/diff_cases/seeds.md holds each seed's supply current after done, gain imbalance and phase error, and names the seeds over 4.4 mA |
+| `make -j3 idd-seeds` | the variant's supply current after done at tt over 200 fixed mismatch seeds (100 batches of two), from operating points of `cal_diff`'s netlist plus the tone's share from one nominal `cal_diff`, with M3's and M1's threshold offsets and the highest seeds, into build/idd_seeds/summary.md (`IDD_SCHEMATIC=1` for the schematic, about 11 CPU-minutes) |
+| `make idd-confirm IDD_BATCH=N` | `cal_diff` at both seeds of batch N of the last `idd-seeds` run, set beside the bench's estimate in the summary |
 | `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
-| `make -j2 iip3-transistors` | the transistors' own two-tone IIP3 beside the model's, and that of the variant's two halves on transistors against -12 dBm, at tt and ss_hot or at `CORNER`, outside CI (the benches printed 2.4 and 5.5 CPU-minutes a corner on d901cbc) |
+| `make -j2 iip3-transistors` | the transistors' own two-tone IIP3 beside the model's, that of the variant's two halves against -12 dBm, and one tone from -30 to 0 dBm into both tops with the gain and M1's gate, drain and `ld` swings at each level, the input P1dB and, for the single-ended top, the model's P1dB and the difference, at tt and ss_hot or at `CORNER`, outside CI (on 719d9ee the benches printed 2.3, 5.3, 2.0 and 4.0 CPU-minutes a corner, 27.6 CPU-minutes in all) |
 | `make cosim-two` | two d_cosim instances of the search in one deck, once from the same library and once from a renamed copy, beside a single instance, with how each ngspice run ended. The first two crash, and only a failed single instance fails the target |
 | `make logic-bench` | the search's testbench and its gate-level reset test, as the `logic` bench runs them |
 | `make flow` | the stock OpenROAD flow on the search into build/flow, with its own timing at the slow and fast corners |
