@@ -8,9 +8,11 @@ the logic's sign-off, R27 to R32 from a review of the signed-off IP, and R33 to 
 for the decision chain and the differential variant, with a numerical check of the ``cal`` bench.
 R30 to R32 belong to work not built yet and are added with it. R39 and R40 come from a review of
 the decision chain that ran a fresh clone's CI on another machine of the same kind, R41 to R45
-from a review of the plan for the variant, and R46 to R50 from a review of the plan for its
-half-current core. The table keeps each fault that was found, how the
-design now avoids it, and the run or test that shows it.
+from a review of the plan for the variant, R46 to R50 from a review of the plan for its
+half-current core, R51 to R55 and R59 from a review of the half-current core and of the plan for its
+reference device and the calibration tone's window, and R61 from a single-tone sweep of the
+transistors. The table keeps each fault that was found, how the design now avoids it, and the run
+or test that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +449,38 @@ design now avoids it, and the run or test that shows it.
      - The board's Lg is centred by simulation of the whole input loop, Cin included, and its Q of 30
        is in every bench.
      - ``rf_diff`` and ``core_s11_half`` at every corner in CI.
+   * - R51
+     - Each half's M3 is one 3.05 by 0.15 um diode on the joined ``vbn``, with a threshold sigma
+       of about 9 mV against M1's 1.3 mV, and the 1:20 mirror turns it into M1's current. A seed at
+       tt drew 4.25 mA, 4.40 mA with the search's 0.151 mA after done.
+     - the supply-current maximum over mismatch
+     - M3 is two 8.16 um devices at M1's length in series in each half, 5.4 times the area, with
+       ``vbn`` and M1's current at tt kept (857.8 mV, 1.736 mA). Longer single devices at the same
+       W/L were tried and dropped, because their lower threshold swings M1 from 1.06 to 2.54 mA
+       over the corners. Lg of each half moved to 28.9 nH to keep Sdd11 centred between ss_hot and
+       ff_cold. lna_core keeps its M3 (3.14 to 3.55 mA over CI's ten seeds).
+     - ``make -j3 idd-seeds`` on fd851d6 (M3 sigma 3.0 mV against the kit's 3.2 mV for the stack),
+       and every variant row at every corner in CI's run of a7a3e39 on the extracted half.
+   * - R52
+     - Twenty ``cal_diff`` seeds give a sigma uncertain by about 16%, about the size of the change
+       being designed, at about 70 CPU-minutes.
+     - the four-sigma bound
+     - ``make idd-seeds`` takes each seed as an operating point of ``cal_diff``'s own netlist with
+       the tone's share from one nominal ``cal_diff``, 200 seeds in about 11 CPU-minutes, and
+       ``make idd-confirm`` runs ``cal_diff`` at the seeds of one batch. Mean plus four sigma with
+       the search is 4.13 mA (4.45 mA with the single M3).
+     - ``make -j3 idd-seeds`` on 75c428a and fd851d6, and ``make idd-confirm`` at the highest
+       seeds (within 0.007 mA of ``cal_diff``, design notes, The reference device under mismatch).
+   * - R61
+     - The datasheet's P1dB came from a single tone into the model alone (-12.2 dBm at tt and
+       -14.8 dBm at ss_hot), while a sweep of the extracted core and bank lost 1 dB near -7 dBm at
+       tt and -12.5 dBm at ss_hot.
+     - the datasheet's P1dB
+     - ``make iip3-transistors`` sweeps one tone at 920 MHz from -30 to 0 dBm into both tops'
+       transistors, with M1's gate and drain and ``ld`` swings at each level. Referred to the
+       available power, as the model's is, the transistors read -13.23 dBm at tt and -14.79 dBm
+       at ss_hot, so the model reads 1.0 dB high at tt and agrees at ss_hot. The earlier sweep
+       referred the gain to the port's own voltage, which falls as M1 compresses. M1's drain
+       headroom at the cascode node sets P1dB at both corners, and ``ld`` does not.
+     - ``make iip3-transistors`` on 719d9ee (single-ended) and a7a3e39 (the variant, -9.98 and
+       -11.00 dBm balanced), design notes, P1dB from the transistors.
