@@ -5,10 +5,11 @@ import re
 import sys
 from pathlib import Path
 
+from benches import printed
+
 # the specification's supply-current bound, 1.8 V, tt
 IDD_MAX_MA = 4.4
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 
@@ -21,18 +22,6 @@ COLUMNS = [
 
 class CaseError(Exception):
     """A seed's run that is missing, unfinished or run at another seed."""
-
-
-def figures(log):
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def seed_of(deck):
@@ -73,7 +62,7 @@ def collect(spec):
             log = runs[bench][number] / "post.log"
             if not log.is_file():
                 raise CaseError(f"{log} is missing")
-            value = figures(log).get(name)
+            value = printed.figures(log.read_text()).get(name)
             if value is None:
                 raise CaseError(f"{log} gives no {name}")
             values.append(value)

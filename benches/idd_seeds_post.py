@@ -1,9 +1,10 @@
 """Threshold and drain current of M1 and M3 in each half of rfid_lna_diff, from the idd_seeds deck's device listing."""
 
 import os
-import re
 import sys
 from pathlib import Path
+
+from benches import printed
 
 HALVES = ("p", "n")
 CORE = "lna_core_half"
@@ -11,8 +12,6 @@ NFET = "sky130_fd_pr__nfet_01v8"
 
 # ngspice's show cuts every device name to this many characters
 SHOWN_NAME = 21
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 class ListingError(Exception):
@@ -98,25 +97,13 @@ def device(devices, instance, half):
     return matches[0]
 
 
-def figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
-
-
 def measure(folder):
     log = (folder / "run.log").read_text()
     if "Transient op" in log:
         raise ListingError("the operating point failed and ngspice took a transient one")
-    printed = figures(log)
+    found = printed.figures(log)
     for name in ("idd_ma", "vbn_v"):
-        if name not in printed:
+        if name not in found:
             raise ListingError(f"the run printed no {name}")
 
     names = core_devices((folder / "cells.spice").read_text())

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import printed
+
 # the specification's supply-current bound, 1.8 V, tt
 IDD_MAX_MA = 4.4
 SIGMAS = 4
 HIGHEST = 5
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 HALVES = ("p", "n")
@@ -21,18 +22,6 @@ DEVICES = ("m3", "m1")
 
 class SeedError(Exception):
     """A run that is missing, unfinished, or run at a seed other than its folder's."""
-
-
-def figures(log):
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def needed(found, names, where):
@@ -49,7 +38,7 @@ def run_figures(run):
         path = run / log
         if not path.is_file():
             raise SeedError(f"{path} is missing")
-        found.update(figures(path))
+        found.update(printed.figures(path.read_text()))
     names = ["idd_ma", "vbn_v"] + [f"{device}_{kind}_{half}_{unit}" for device in DEVICES for half in HALVES
                                    for kind, unit in (("vth", "v"), ("id", "ma"))]
     return needed(found, names, run)
@@ -89,7 +78,7 @@ def collect(folder, batches):
     tone_log = nominal_spec / "cal_diff" / "tt" / "post.log"
     if not tone_log.is_file():
         raise SeedError(f"{tone_log} is missing")
-    after_done = needed(figures(tone_log), ["idd_done_ma"], tone_log)["idd_done_ma"]
+    after_done = needed(printed.figures(tone_log.read_text()), ["idd_done_ma"], tone_log)["idd_done_ma"]
 
     runs = samples([folder / f"batch_{batch}" / "spec" for batch in range(batches)], "idd_seeds")
     expected = {10000 * batch + sample for batch in range(batches) for sample in (1, 2)}
@@ -183,7 +172,7 @@ def confirmations(folder):
         log = run / "post.log"
         if not log.is_file():
             raise SeedError(f"{log} is missing")
-        found[seed] = needed(figures(log), ["idd_done_ma"], log)["idd_done_ma"]
+        found[seed] = needed(printed.figures(log.read_text()), ["idd_done_ma"], log)["idd_done_ma"]
     return found
 
 
