@@ -57,6 +57,9 @@ cpin4 done 0 20f
 * rst_n), which leaves 50 ns of settling and 115 carrier periods for the tone and supply current.
 * A coarser step would tilt the held levels across the codes, so only the length is trimmed.
 .csparam tran_stop={2.1u + max(0, en_delay - 250n)}
+* 10 ps (--at time_step=10p) checks a margin near its bound for the step's numerical error
+.param time_step=20p
+.csparam tran_step={time_step}
 
 * KLU gives the same figures as the default solver here in about 7% less time. It breaks .noise,
 * which this deck does not run.
@@ -64,7 +67,7 @@ cpin4 done 0 20f
 
 .control
 set num_threads=1
-tran 20p $&tran_stop 0 20p
+tran $&tran_step $&tran_stop 0 $&tran_step
 write cal_tran.raw
 
 * The logic's outputs read zero at an operating point, so the found code reaches the bank

@@ -65,11 +65,15 @@ cpin4 done 0 20f
 * KLU as in cal, which breaks .noise; this deck runs none.
 .option klu
 
+* time step as in cal
+.param time_step=20p
+.csparam tran_step={time_step}
+
 .control
 set num_threads=1
 
 * The run ends 175 ns after done, as in cal.
-tran 20p 2.1u 0 20p
+tran $&tran_step 2.1u 0 $&tran_step
 write cal_tran.raw
 
 * the found code reaches both banks through code_in and the multiplexer
