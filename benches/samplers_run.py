@@ -10,11 +10,15 @@ from pathlib import Path
 from benches import corners, samplers_post
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ["samplers.sp", "comparator_noise.sp"]
+# each top's chain ahead of the holds; the comparator's noise deck serves both
+BENCHES = {"single": "samplers.sp", "diff": "samplers_diff.sp"}
+NOISE_DECK = "comparator_noise.sp"
 
 
-def run_one(corner, seed, base, shift=0.0):
+def run_one(corner, seed, base, shift=0.0, variant="single"):
     name = corner if seed is None else f"{corner}_seed{seed}"
+    if variant != "single":
+        name = f"{variant}_{name}"
     if shift:
         name += f"_shift{1000 * shift:+.0f}mv"
     folder = base / name
@@ -26,7 +30,7 @@ def run_one(corner, seed, base, shift=0.0):
     (folder / "corner.spice").write_text(corners.header(corner, seed) + f".param level_shift={shift}\n")
 
     logs = []
-    for deck in DECKS:
+    for deck in [BENCHES[variant], NOISE_DECK]:
         log = folder / deck.replace(".sp", ".log")
         with open(log, "w") as out:
             status = subprocess.run(["ngspice", "-b", str(ROOT / "benches" / deck)], cwd=folder,
@@ -51,6 +55,8 @@ def main():
     parser.add_argument("--seed", type=int, help="one mismatch seed")
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1 to N")
     parser.add_argument("--shift", type=float, default=0.0, help="added to the held levels, in volts")
+    parser.add_argument("--variant", choices=list(BENCHES), default="single",
+                        help="the chain of rfid_lna (single) or of rfid_lna_diff (diff)")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "build" / "samplers"))
     args = parser.parse_args()
@@ -62,21 +68,22 @@ def main():
     base = Path(args.out)
 
     if not args.seeds:
-        folder, figures, failure = run_one(args.corner, args.seed, base, args.shift)
+        folder, figures, failure = run_one(args.corner, args.seed, base, args.shift, args.variant)
         if failure:
             sys.exit(f"samplers: {folder}: {failure}")
         command = [sys.executable, str(ROOT / "benches" / "samplers_post.py"),
-                   str(folder / "samplers.log"), str(folder / "comparator_noise.log")]
+                   str(folder / BENCHES[args.variant].replace(".sp", ".log")),
+                   str(folder / NOISE_DECK.replace(".sp", ".log"))]
         if args.seed is not None:
             command.append("--no-droop")
         return subprocess.run(command).returncode
 
     seeds = list(range(1, args.seeds + 1))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda seed: run_one(args.corner, seed, base, args.shift), seeds))
+        results = list(pool.map(lambda seed: run_one(args.corner, seed, base, args.shift, args.variant), seeds))
 
     thresholds = []
-    print(f"corner {args.corner}, {len(seeds)} mismatch seeds")
+    print(f"corner {args.corner}, {len(seeds)} mismatch seeds, {BENCHES[args.variant]}, held levels shifted by {args.shift:+.4f} V")
     print("seed  threshold_mv  pedestal_mv  vdet_150_mv  cmp_noise_uv")
     bad = False
     for seed, (folder, figures, failure) in zip(seeds, results):
