@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON ?= python3
 STAMP := build/.python-deps
 
-.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings logic logic-check logic-bench cosim-two flow logic-power model iip3-transistors datasheet test meas clean FORCE
+.PHONY: all layout extracted devices plots cal rf cal-diff rf-diff diff-cases samplers crossings tone-window logic logic-check logic-bench cosim-two flow logic-power model iip3-transistors datasheet test meas clean FORCE
 
 all: cal
 
@@ -122,13 +122,19 @@ build/diff_cases/%.log: $(STAMP) logic extracted model FORCE
 	cat $@
 
 # CORNER is any corner or crossing of benches/corners.py, SEED one mismatch seed, SEEDS a sweep,
-# SHIFT a step in volts added to the held levels
+# SHIFT a step in volts added to the held levels, and VARIANT=diff the chain of rfid_lna_diff
 samplers: $(STAMP)
-	$(PYTHON) -m benches.samplers_run --corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)) $(if $(SEEDS),--seeds $(SEEDS)) $(if $(SHIFT),--shift $(SHIFT))
+	$(PYTHON) -m benches.samplers_run --corner $(or $(CORNER),tt) $(if $(VARIANT),--variant $(VARIANT)) $(if $(SEED),--seed $(SEED)) $(if $(SEEDS),--seeds $(SEEDS)) $(if $(SHIFT),--shift $(SHIFT))
 
 # each block's shortest bench at the crossings, outside CI, into build/crossings/summary.md
 crossings: $(STAMP) logic extracted model
 	$(PYTHON) -m benches.crossings
+
+# cal and cal_diff at -25 dBm and at both ends of the tone's window, with each stage's ceilings, at
+# the five corners and the four crossings, outside CI, into build/tone_window/summary.md
+TONE_JOBS ?= 4
+tone-window: $(STAMP) logic extracted model
+	$(PYTHON) -m benches.tone_window --jobs $(TONE_JOBS)
 
 # the datasheet's own runs (standby at every corner, no tone, no clock, a wide sweep), then its plots
 # from those and from the last signoff run of $(CONFIG); make -j4 datasheet runs four at a time

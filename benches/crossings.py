@@ -27,12 +27,16 @@ SAMPLER_FIGURES = ["threshold_mv", "tone_ld_mv", "vdet_nosig_mv", "vdet_150_mv",
                    "reset_err_mv", "decide_ns", "droop_mv", "cmp_noise_uv"]
 
 
-def write_config(folder):
-    lines = [f'include = "{CONFIG}"', 'name = "rfid_lna_crossings"', ""]
-    for name, (process, vdd, temp, rc) in corners.CROSSINGS.items():
-        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
+def write_config(folder, include=CONFIG, name="rfid_lna_crossings", file="crossings.toml"):
+    """A configuration that includes ours (or another that does) and adds the crossings as corners.
+
+    Without a name it keeps that of the included file, which signoff asks of a file that sets one.
+    """
+    lines = [f'include = "{include}"'] + ([f'name = "{name}"'] if name else []) + [""]
+    for corner, (process, vdd, temp, rc) in corners.CROSSINGS.items():
+        lines += ["[[corner]]", f'name = "{corner}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{rc}"', f'cap = "{rc}"', ""]
-    path = folder / "crossings.toml"
+    path = folder / file
     path.write_text("\n".join(lines))
     return path
 
