@@ -1196,6 +1196,13 @@ same command on a fresh clone of 5c5c6f6, after the flow's two OpenROAD scripts 
 benches shared their code, took 86.7 CPU-minutes (5128 s user and 76 s system) and 14 min 17 s, and
 gave the same sign-off tables to the last digit, with the longest `cal_diff` run at 227 s.
 
+With the stacked M3 and Lg 28.9 nH, `.ci/run` on a fresh clone of a7a3e39 with an empty HOME and a
+read-only copy of the shared folder beside it took 80.8 CPU-minutes (4786 s user and 63 s system)
+and 19 min 33 s of wall time on 8 cores, and ended in SIGNOFF PASS on both configurations with all
+four planted faults caught and 136 tests passed. The wall time is long because runs of the tone window and
+`make samplers` seeds ran beside it on four cores. The stack adds two devices to each half and
+nothing measurable to CI.
+
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
 
