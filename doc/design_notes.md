@@ -862,6 +862,81 @@ from 4.4 mA.
 | M3 as two 6.1 um devices in series put M1 at 2.11 mA at tt | the pair needed 22 mV more gate voltage than one device of the same W/L for the same reference current | 8.16 um a device |
 | the stacked M3 moved Sdd11 by about 0.3 dB at ss_hot and ff_cold (-10.93 and -11.21 dB) | M1's current lost the first M3's temperature slope, 6% lower at ss_hot and 8% higher at ff_cold, and Re(Zin) follows gm | Lg 28.9 nH, which centres the two corners at -11.08 and -11.09 dB |
 
+## The calibration tone's window
+
+The search is specified at -25 dBm, while a reader's leaking carrier moves by several dB with its
+antenna's match. The decision margin grows with the tone at `ld`, so the tone's window has a low
+end, where the margin falls to six sigma of the threshold, and a top end, where the chain runs out
+of range. `make tone-window` runs `cal` and `cal_diff` at -25 dBm and at both ends of the window at
+the five corners and the four crossings of benches/corners.py, and writes
+build/tone_window/summary.md. The two ends of each top are set in one table in
+benches/tone_window.py, so the same target runs again when the chain changes.
+
+Each run is judged as follows.
+
+- At the low end every row of the bench must hold at that corner, and the margin must be at least
+  10.8 mV. A margin within 1 mV of its bound is run again at a 10 ps step, and that run is judged.
+- At the top end the found code must be the one found at -25 dBm with the same drive, the highest
+  held level must stay under the ceiling of level_amp (or level_amp_diff) and of the hold, inside
+  the preamplifier's input range and 30 mV under its 1 dB compression point, and the margin must be
+  at least six times the threshold's sigma at that held level.
+- The ceilings come from benches/stage_ranges.py, which sweeps each stage alone at the corner
+  (about 20 CPU-seconds a corner). A level amplifier's ceiling is the output where its incremental
+  gain has fallen to half its value at the detector's no-signal input, above which the step
+  between neighbouring codes is halved. A hold's is the highest level that it still reaches within
+  0.1 mV in its 45 ns of tracking. The preamplifier's gain is flat within 1% from 0.1 V to about
+  0.4 V of common mode, its compression point is where it has fallen 1 dB from that plateau, and
+  its range ends where it has halved. The 30 mV of room is about two sigma of the held level's own
+  spread over the variant's 20 mismatch seeds (15 mV), or 0.3 to 0.5 dB of tone.
+- The sigma at the top end comes from `make samplers SEEDS=20` with `SHIFT` taking the held levels
+  up to the highest level held there: 1.87 mV at 0.720 V for the single-ended chain and 1.89 mV at
+  0.608 V for the variant's (against 1.80 mV at the -25 dBm levels), so the top end's bound is
+  11.2 and 11.33 mV.
+- The variant's samplers bench (`make samplers VARIANT=diff`, benches/samplers_diff.sp) carries
+  peak_det_diff, level_amp_diff and both lna_core_half cores for its `vbn`, so its bleeds run at the
+  IP's current. Its sigma was measured on 7bd215b with the single M3 and was not run again with the
+  stack, which moves `vbn` but not the offsets of the preamplifier and comparator.
+- The variant's top end is found with `cal_diff_cm`'s drive, a common-mode carrier of a quarter of
+  the differential EMF (6 dB below each half's share), in antiphase with the tone on the p line,
+  because that raises the held levels most.
+
+`make tone-window` on commit 5357971, with the stacked M3, gave these ends. All 64 runs and nine
+stage sweeps took 232.0 CPU-minutes (13808 s user and 120 s system) and 32 minutes of wall time on
+eight jobs.
+
+| top | low end | smallest margin there | top end | what sets the top end |
+|---|---|---|---|---|
+| rfid_lna | -26 dBm | 10.94 mV at 20 ps, 11.48 mV at 10 ps (ff, 85 C, 1.7 V, res and cap high) | -22 dBm | level_amp's ceiling at the cold crossing (0.513 V held against 0.515 V) |
+| rfid_lna_diff, with a common-mode share of 0.25 | -26 dBm | 11.99 mV (ff, 85 C, 1.7 V, res and cap high) | -25.5 dBm | the preamplifier's compression point at the cold crossing (0.528 V held against 0.595 V, and 0.568 V at -25 dBm) |
+
+The low end is set by the fast, hot crossing at 1.7 V with the passives high for both tops, as R53
+predicted from its 12.77 mV at -25 dBm, and at every other point the margin at -26 dBm is 12.36 mV
+or more (single-ended) and 12.95 mV or more (variant). The single-ended top end at -22 dBm holds
+everywhere with margins of 19 to 48 mV, and the found codes are those of -25 dBm.
+
+The variant's window is narrow at the top. With the common-mode carrier, the cold crossing (ss,
+-40 C, 1.7 V, res and cap low) holds 0.568 V already at -25 dBm, 27 mV under the preamplifier's
+compression point of 0.595 V, which is inside the 30 mV room that the window asks for. The found
+code, the margin (45.3 mV) and every row still hold there, so the search itself works at -25 dBm
+with that share, and the window of -26 to -25.5 dBm is set by the stated room alone. At ss_cold and
+at the fast crossing with the passives high the found code moves from 2 to 3 with the common-mode
+carrier (0.77% and 0.62% off), and stays 3 up to -25.5 dBm. A balanced tone without the common-mode
+share holds about 0.1 V lower (R55) and was not run to its own top end in this target.
+
+The single-ended top end has about 0.5 dB of room before level_amp's ceiling. A scratch run of
+`cal` at -21.5 dBm at the cold crossing, on 4174e85 with the same single-ended chain, held 0.525 V
+against the ceiling of 0.515 V with code 13 and a margin of 17.05 mV, so codes near the best would
+start to hold alike there. The held levels rise about 37 mV per dB at that crossing, so a small
+change of the chain can move this end by 0.5 dB, and the target must run again whenever the chain
+changes.
+
+| failure met on the window | cause | fix |
+|---|---|---|
+| every run of the generated configuration ended in SIGNOFF ERROR | a configuration that includes benches/diff_cases.toml may not set another name | the window's configuration keeps the included name |
+| the variant's top-end runs had no row to judge | `cal_diff_cm` has no rows of its own in our configurations | the generated configuration copies the variant's `cal_diff` rows onto it with their bounds |
+| the variant's top end at ss_cold found code 3 against code 2 at -25 dBm | the common-mode carrier makes the n half, whose tank sits 0.5% higher, the larger one at the detector, so code 3 wins already at -25 dBm with that drive | the top end's code is compared with a -25 dBm run on the same drive |
+| the variant's top end lies below -25 dBm with the common-mode share | the preamplifier's compression point at the cold crossing, less the 30 mV of room | not mended; a detector whose output follows the tone's logarithm, or a preamplifier with more range, would widen the window |
+
 ## Model
 
 `model/rfid_lna.va` holds lna_core and tank_bank as their equations: Cin into the gate, Ct from
@@ -1106,6 +1181,9 @@ flip-flops.
 | the same on d901cbc, single-ended and variant | 2.3 to 2.4 and 5.5 CPU-minutes | as the benches print them, tt and ss_hot |
 | one corner of the P1dB sweeps on 719d9ee, single-ended and variant | 2.0 and 3.9 to 4.0 CPU-minutes | as the benches print them for their ngspice runs, tt and ss_hot |
 | `make -j2 iip3-transistors` on 719d9ee, two-tone and P1dB benches at tt and ss_hot | 27.6 CPU-minutes, 13 min 54 s of wall time on 2 cores | `/usr/bin/time`, user plus system time |
+| `make -j3 idd-seeds` on fd851d6, 200 seeds and one nominal `cal_diff` | 654 s, 216 s of wall time on 3 cores | user plus system time (The reference device under mismatch) |
+| `make idd-confirm`, one batch of two `cal_diff` seeds | about 7 CPU-minutes, 215 s of wall time on 2 cores | the same |
+| `make tone-window TONE_JOBS=8` on 5357971, 64 signoff runs and nine stage sweeps | 232.0 CPU-minutes, 32 min of wall time on 8 jobs | `/usr/bin/time`, user plus system time, on a fresh clone (The calibration tone's window) |
 | one `cal_diff` run at tt, lna_core_half on the schematic | 212 s | `/usr/bin/time signoff sim signoff/rfid_lna.toml cal_diff --corner tt`, user plus system time, with other runs beside it |
 | whole CI run with the decision chain | 144.3 CPU-minutes, 27 min of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of 955142b with an empty HOME, user plus system time. A `make samplers SEEDS=20` on 4 jobs ran beside it for its first 20 minutes, which stretched the wall time |
 | the same, alone on the machine | 140.3 CPU-minutes, 22 min 5 s of wall time on 8 cores | `/usr/bin/time bash .ci/run` on a fresh clone of aeb4e8c with an empty HOME, user plus system time, with the same figures as 955142b |
