@@ -227,6 +227,28 @@ Each corner keeps at least one spare code at both ends of the range:
 These come from CI's `rf` runs, with the bank code set by pins. At the ff corners the search finds
 code 14 and code 15 is the spare below the carrier.
 
+### Tone window
+
+The calibration tone from the bench or the reader's own carrier may differ from -25 dBm, because a
+leaking carrier moves with the antenna's match. The search holds over this window of tone at the
+port:
+
+| top | lowest tone | highest tone | set at the low end by | set at the top end by |
+|---|---|---|---|---|
+| `rfid_lna` | -26 dBm | -22 dBm | the decision margin, 11.48 mV against 10.8 mV (ff, 85 C, 1.7 V, passives high, 10 ps step) | level_amp's ceiling, 0.514 V held against 0.515 V (ss, -40 C, 1.7 V, passives low) |
+| `rfid_lna_diff`, balanced, with a common-mode carrier 6 dB below each half's share | -26 dBm | -25.5 dBm | the decision margin, 11.99 mV against 10.8 mV (ff, 85 C, 1.7 V, passives high) | the preamplifier's compression point less 30 mV of room, 0.528 V held against 0.565 V (ss, -40 C, 1.7 V, passives low) |
+
+Within the window every `cal` or `cal_diff` row holds at the five corners and the four crossings of
+the specification's ranges, the margin is at least six times the threshold's sigma at the level
+held (1.80 mV at the -25 dBm levels, 1.87 and 1.89 mV at the top ends), and the found code at the
+top end is the one found at -25 dBm with the same drive. The figures come from `make tone-window`
+on commit 5357971 (design notes, The calibration tone's window). The variant's top end is found
+with a common-mode carrier of a quarter of the differential EMF, in antiphase with the tone on the
+p line. With that share the cold crossing holds 0.568 V already at -25 dBm, 27 mV under the
+preamplifier's compression point, so -25 dBm itself lies 3 mV inside the stated room, while the
+found code, the margin (45.3 mV) and every row still hold there. A wider window is a goal for a
+later revision.
+
 ## Power
 
 | condition | supply current | source and run |
