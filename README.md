@@ -196,8 +196,9 @@ cores, and one `rf_diff` run 12 to 47 (design notes, CPU time).
 | `make -k -j3 diff-cases` | the variant's recorded cases at tt, outside CI: `cal_diff` and `rf_diff` at ten mismatch seeds (`DIFF_SAMPLES=2` for fewer), Ld 2% apart, and a common-mode carrier, into build/diff_cases. build/diff_cases/seeds.md holds each seed's supply current after done, gain imbalance and phase error, and names the seeds over 4.4 mA |
 | `make -j3 idd-seeds` | the variant's supply current after done at tt over 200 fixed mismatch seeds (100 batches of two), from operating points of `cal_diff`'s netlist plus the tone's share from one nominal `cal_diff`, with M3's and M1's threshold offsets and the highest seeds, into build/idd_seeds/summary.md (`IDD_SCHEMATIC=1` for the schematic, about 11 CPU-minutes) |
 | `make idd-confirm IDD_BATCH=N` | `cal_diff` at both seeds of batch N of the last `idd-seeds` run, set beside the bench's estimate in the summary |
-| `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts |
+| `make samplers` | the detector, level amplifier, two track-and-holds, preamplifier and comparator at a corner (`CORNER=ss_cold`), one mismatch seed (`SEED=3`) or a sweep (`SEEDS=20`), with the held levels moved by `SHIFT` volts, and `VARIANT=diff` for the variant's chain on lna_core_half's own reference |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI, into build/crossings/summary.md |
+| `make tone-window` | `cal` and `cal_diff` at -25 dBm and at both ends of the calibration tone's window at the five corners and the four crossings, with each stage's ceiling from benches/stage_ranges.py, judged run by run, into build/tone_window/summary.md (`TONE_JOBS` sets the jobs; 232 CPU-minutes, 32 minutes on 8 jobs on 5357971) |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
 | `make -j2 iip3-transistors` | the transistors' own two-tone IIP3 beside the model's, that of the variant's two halves against -12 dBm, and one tone from -30 to 0 dBm into both tops with the gain and M1's gate, drain and `ld` swings at each level, the input P1dB and, for the single-ended top, the model's P1dB and the difference, at tt and ss_hot or at `CORNER`, outside CI (on 719d9ee the benches printed 2.3, 5.3, 2.0 and 4.0 CPU-minutes a corner, 27.6 CPU-minutes in all) |
 | `make cosim-two` | two d_cosim instances of the search in one deck, once from the same library and once from a renamed copy, beside a single instance, with how each ngspice run ended. The first two crash, and only a failed single instance fails the target |
@@ -227,6 +228,14 @@ at six times that sigma (10.8 mV) and is met at every corner and crossing. A dec
 instances of `rfid_lna_diff`, because ngspice stops with a segmentation fault when it loads two of
 the search's d_cosim models. This is a limit of the simulator, shown by the smallest decks of `make
 cosim-two`, and it is listed too.
+
+The calibration tone may lie between -26 and -22 dBm for `rfid_lna`, and between -26 and -25.5 dBm
+for `rfid_lna_diff` when the reader's carrier leaks in with a common-mode share of 6 dB below each
+half's (`make tone-window` on commit 5357971). The variant's top end is the preamplifier's
+compression point, less 30 mV of room, at the ss, -40 C, 1.7 V crossing, so the specification's
+-25 dBm lies 3 mV inside that room with the common-mode carrier, though the search still keeps the
+right code there with a 45 mV margin. A wider window needs a detector or preamplifier with more
+range, and is left for a later revision.
 
 ## Layout of the repository
 

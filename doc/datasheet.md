@@ -235,7 +235,7 @@ port:
 
 | top | lowest tone | highest tone | set at the low end by | set at the top end by |
 |---|---|---|---|---|
-| `rfid_lna` | -26 dBm | -22 dBm | the decision margin, 11.48 mV against 10.8 mV (ff, 85 C, 1.7 V, passives high, 10 ps step) | level_amp's ceiling, 0.514 V held against 0.515 V (ss, -40 C, 1.7 V, passives low) |
+| `rfid_lna` | -26 dBm | -22 dBm | the decision margin, 11.48 mV against 10.8 mV (ff, 85 C, 1.7 V, passives high, 10 ps step) | level_amp's ceiling, 0.513 V held against 0.515 V (ss, -40 C, 1.7 V, passives low) |
 | `rfid_lna_diff`, balanced, with a common-mode carrier 6 dB below each half's share | -26 dBm | -25.5 dBm | the decision margin, 11.99 mV against 10.8 mV (ff, 85 C, 1.7 V, passives high) | the preamplifier's compression point less 30 mV of room, 0.528 V held against 0.565 V (ss, -40 C, 1.7 V, passives low) |
 
 Within the window every `cal` or `cal_diff` row holds at the five corners and the four crossings of
