@@ -471,6 +471,46 @@ or test that shows it.
        the search is 4.13 mA (4.45 mA with the single M3).
      - ``make -j3 idd-seeds`` on 75c428a and fd851d6, and ``make idd-confirm`` at the highest
        seeds (within 0.007 mA of ``cal_diff``, design notes, The reference device under mismatch).
+   * - R53
+     - The search was shown only at -25 dBm, and the ff, 85 C, 1.7 V crossing with passives high
+       has 12.77 mV of margin there against 18.06 mV at ff_hot, so a window read at the corners
+       alone would overstate its low end by about 2 dB.
+     - the tone's window in the datasheet
+     - ``make tone-window`` runs ``cal`` and ``cal_diff`` at each end at the five corners and the
+       four crossings, and a margin within 1 mV of its bound again at a 10 ps step. The low end is
+       -26 dBm for both tops, set by that crossing (11.48 mV at 10 ps single-ended, 11.99 mV for
+       the variant).
+     - ``make tone-window`` on 5357971 (design notes, The calibration tone's window).
+   * - R54
+     - The margin was read on held levels at zero mismatch, while at the ss, -40 C, 1.7 V
+       crossing level_amp's ceiling is 0.56 V and the preamplifier's gain falls, and the
+       threshold's sigma grows with the held level.
+     - the tone's top end
+     - The top end requires the code found at -25 dBm, the highest held level under each stage's
+       ceiling from benches/stage_ranges.py and 30 mV under the preamplifier's compression point,
+       and a margin of six times the sigma that ``make samplers`` measures at that held level
+       (1.87 mV at 0.720 V). The single-ended top end is -22 dBm, set by level_amp's ceiling at
+       the cold crossing (0.513 V held against 0.515 V).
+     - ``make tone-window`` on 5357971, and ``make samplers SEEDS=20 SHIFT=0.452``.
+   * - R55
+     - A common-mode carrier 6 dB below each half's share raises the variant's held levels by
+       about 0.1 V, so a top end found with a balanced tone sits about 3.5 dB too high.
+     - the variant's top end
+     - The variant's top end is found with ``cal_diff_cm``'s drive at every corner and crossing,
+       and the datasheet states the share. It is -25.5 dBm, set by the preamplifier's compression
+       point less its room at the cold crossing, where -25 dBm holds 0.568 V against 0.565 V with
+       every row and the code still met. It is listed in the datasheet as a narrow window, not
+       mended.
+     - ``make tone-window`` on 5357971.
+   * - R59
+     - The samplers bench sets ``vbn`` with a stand-in of lna_core's string, so a detector with
+       bleeds widened for the half's lower ``vbn`` ran there at about 1.6 times its current.
+     - the variant's threshold sigma
+     - ``make samplers VARIANT=diff`` runs benches/samplers_diff.sp, with peak_det_diff,
+       level_amp_diff and both lna_core_half cores on one ``vbn``, and the single-ended deck keeps
+       its netlist order and figures. The variant's sigma is 1.89 mV at 0.608 V held over 20 seeds
+       at tt, measured with the single M3 and not run again with the stack.
+     - ``make samplers VARIANT=diff SEEDS=20 SHIFT=0.200`` on 7bd215b.
    * - R61
      - The datasheet's P1dB came from a single tone into the model alone (-12.2 dBm at tt and
        -14.8 dBm at ss_hot), while a sweep of the extracted core and bank lost 1 dB near -7 dBm at
