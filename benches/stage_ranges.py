@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches import corners
+from benches import corners, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "stage_ranges.sp"
@@ -18,7 +17,6 @@ DECK = ROOT / "benches" / "stage_ranges.sp"
 HOLD_ERROR_V = 1e-4
 COMPRESSION_DB = 1.0
 HOLD_LEVELS = [0.30 + 0.05 * index for index in range(15)]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class RangeError(Exception):
@@ -108,15 +106,7 @@ def read_columns(path):
 
 
 def read_log(path):
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
+    return printed.figures(Path(path).read_text())
 
 
 def measure(folder):

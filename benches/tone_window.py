@@ -62,7 +62,6 @@ WINDOW = {
                     sigma_run="make samplers VARIANT=diff SEEDS=20 SHIFT=0.200"),
 }
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^(\w+), (.*)$")
 
 
