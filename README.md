@@ -43,7 +43,8 @@ seeds at tt. That run ended in SIGNOFF PASS and took 61.7 CPU-minutes (10 minute
 CI's run of commit df035e4, which adds the differential variant, gave the same figures for these
 rows and took 88.6 CPU-minutes (14 minutes on 8 cores), that of d901cbc, with the variant on
 its half-current core, gave them again in 93.1 CPU-minutes (15.5 minutes on 8 cores), and that of
-a7a3e39, with the variant's stacked reference device, in 80.8 CPU-minutes. The datasheet gives every figure at each
+a7a3e39, with the variant's stacked reference device, in 80.8 CPU-minutes, and that of 615ed0b in
+95.4 CPU-minutes (20 minutes on 8 cores). The datasheet gives every figure at each
 corner, with its source. The corner column names where each is worst.
 "extracted core" in the source column means lna_core and tank_bank extracted and the other blocks
 on the schematic, which signoff's own table calls "met on the schematic" because not every block is

@@ -1281,21 +1281,29 @@ four planted faults caught and 136 tests passed. The wall time is long because r
 `make samplers` seeds ran beside it on four cores. The stack adds two devices to each half and
 nothing measurable to CI.
 
+The same command on fresh clones of fe4adf7 and 615ed0b, which add the tone window's benches and
+documents, gave the same sign-off tables to the last digit with 161 tests passed. The run of
+615ed0b took 95.4 CPU-minutes (5642 s user and 81 s system) and 20 min 0 s of wall time, with four
+`cal` runs of a tone-window run beside it for its first ten minutes. That of fe4adf7 took 103.3
+CPU-minutes and 27 min 13 s with a whole tone-window run on four more jobs beside it, because
+the extra load costs user time on these cores too, so only the run of 615ed0b is taken as CI's
+figure.
+
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
 
-| bench | longest run in CI of a77f203 | longest run in CI of df035e4 | longest run in CI of d901cbc | minutes |
-|---|---|---|---|---|
-| `cal` (5 corners, 10 seeds) | 175 s | 187 s | 198 s | 30 |
-| `cal_en_late` | 207 s | 214 s | 221 s | 30 |
-| `cal_ld_high` | 174 s | 191 s | 207 s | 30 |
-| `cal_diff` | | 238 s | 262 s | 30 |
-| `rf` | 7 s | 8 s | 7 s | 10 |
-| `rf_diff` | | 49 s | 47 s | 10 |
-| `model` | 11 s | 15 s | 10 s | 10 |
-| `logic` | 6 s | 6 s | 5 s | 10 |
-| `flow` | 105 s | 103 s | 100 s | 15 |
-| `bank_step`, `core_s11` and `core_s11_half` (`signoff/core.toml`) | 3 s | | 3 s | 10 |
+| bench | longest run in CI of a77f203 | longest run in CI of df035e4 | longest run in CI of d901cbc | longest run in CI of 615ed0b | minutes |
+|---|---|---|---|---|---|
+| `cal` (5 corners, 10 seeds) | 175 s | 187 s | 198 s | 426 s | 30 |
+| `cal_en_late` | 207 s | 214 s | 221 s | 199 s | 30 |
+| `cal_ld_high` | 174 s | 191 s | 207 s | 172 s | 30 |
+| `cal_diff` | | 238 s | 262 s | 251 s | 30 |
+| `rf` | 7 s | 8 s | 7 s | 13 s | 10 |
+| `rf_diff` | | 49 s | 47 s | 50 s | 10 |
+| `model` | 11 s | 15 s | 10 s | 21 s | 10 |
+| `logic` | 6 s | 6 s | 5 s | 6 s | 10 |
+| `flow` | 105 s | 103 s | 100 s | 117 s | 15 |
+| `bank_step`, `core_s11` and `core_s11_half` (`signoff/core.toml`) | 3 s | | 3 s | | 10 |
 
 The wall times are read from the file times of each run's folder. A machine three times slower
 and as busy would take about 14 minutes for the longest `cal_diff` run (274 s in CI's run of
