@@ -10,9 +10,9 @@ R30 to R32 belong to work not built yet and are added with it. R39 and R40 come 
 the decision chain that ran a fresh clone's CI on another machine of the same kind, R41 to R45
 from a review of the plan for the variant, R46 to R50 from a review of the plan for its
 half-current core, R51 to R55 and R59 from a review of the half-current core and of the plan for its
-reference device and the calibration tone's window, and R61 from a single-tone sweep of the
-transistors. The table keeps each fault that was found, how the design now avoids it, and the run
-or test that shows it.
+reference device and the calibration tone's window, R61 from a single-tone sweep of the
+transistors, and R62 from a noise run with ``cal_bypass`` held from reset. The table keeps each
+fault that was found, how the design now avoids it, and the run or test that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -524,3 +524,9 @@ or test that shows it.
        headroom at the cascode node sets P1dB at both corners, and ``ld`` does not.
      - ``make iip3-transistors`` on 719d9ee (single-ended) and a7a3e39 (the variant, -9.98 and
        -11.00 dBm balanced), design notes, P1dB from the transistors.
+   * - R62
+     - ``cal_bypass`` held before done keeps ``fast`` on, closing Rb's switch; the noise figure
+       fails at ff_hot.
+     - the noise row
+     - The pin table says so; rows hold with ``cal_bypass`` at 0 or raised after done.
+     - datasheet, Pins; no bench runs it

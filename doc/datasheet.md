@@ -61,7 +61,7 @@ input of 2 kohm in parallel with 150 fF on `rfout`.
 | en | input | 1 turns the amplifier on, 0 turns every analog block off |
 | rst_n | input | active low, asynchronous assertion, released through a two-flop synchroniser. Starts a new search when released |
 | clk | input | calibration clock, 100 MHz nominal, at least 81.3 MHz |
-| cal_bypass | input | 1 gives the bank `code_in` instead of the searched code |
+| cal_bypass | input | 1 gives the bank `code_in` instead of the searched code. Held at 1 before done, it keeps the search idle with `fast` on, so the switch across Rb stays closed and the noise figure fails the 3.5 dB row at ff_hot on both tops. Raised after done, it sets the bank from `code_in` with `fast` off |
 | code_in[3:0] | input | bank code while `cal_bypass` is 1 |
 | code[3:0] | output | the searched code |
 | done | output | 1 once the search has ended. The code then holds until `rst_n` is asserted, whatever `en`, `cal_bypass` and `code_in` do |
@@ -102,7 +102,8 @@ resistor and capacitor corners, the fast ones the low.
 | detector margin over six sigma of the decision threshold (own row) | at least 10.8 mV | 21.87 mV | 17.96 mV | ff_hot | extraction | CI, `cal` |
 | detector margin at ss_hot (own row) | at least 13.5 mV | | 22.96 mV | ss_hot | extraction | CI, `cal` |
 
-Every row is met at each of its corners. "Own row" marks a row that the project added to the
+Every row here and in the variant's performance table is met at each of its corners with
+`cal_bypass` at 0, or raised after done. "Own row" marks a row that the project added to the
 specification's list to guard a case found in the design review.
 
 The source column says where each figure comes from. "Extraction" means that lna_core and
