@@ -1289,21 +1289,28 @@ CPU-minutes and 27 min 13 s with a whole tone-window run on four more jobs besid
 the extra load costs user time on these cores too, so only the run of 615ed0b is taken as CI's
 figure.
 
+The command on a fresh clone of 7e83542, which changes only the datasheet and the design review,
+ended in SIGNOFF PASS with 161 tests passed and four planted faults caught, in 67.1 CPU-minutes
+(3964 s user and 62 s system) and 11 min 23 s of wall time on 8 cores with nothing beside it. The
+rows read from its values (gain, noise, S11, centre, the ten seeds, current and margins of
+rfid_lna, and the variant's rows at tt, ss_hot and ff_cold) match the datasheet's figures. Its
+benches are those of 615ed0b, whose run had four `cal` runs beside it for ten minutes.
+
 Each bench's time-out is at least four times the wall time of its longest run in that CI run,
 where eight runs shared the eight cores, and 30 minutes for every `cal`-type run:
 
-| bench | longest run in CI of a77f203 | longest run in CI of df035e4 | longest run in CI of d901cbc | longest run in CI of 615ed0b | minutes |
-|---|---|---|---|---|---|
-| `cal` (5 corners, 10 seeds) | 175 s | 187 s | 198 s | 426 s | 30 |
-| `cal_en_late` | 207 s | 214 s | 221 s | 199 s | 30 |
-| `cal_ld_high` | 174 s | 191 s | 207 s | 172 s | 30 |
-| `cal_diff` | | 238 s | 262 s | 251 s | 30 |
-| `rf` | 7 s | 8 s | 7 s | 13 s | 10 |
-| `rf_diff` | | 49 s | 47 s | 50 s | 10 |
-| `model` | 11 s | 15 s | 10 s | 21 s | 10 |
-| `logic` | 6 s | 6 s | 5 s | 6 s | 10 |
-| `flow` | 105 s | 103 s | 100 s | 117 s | 15 |
-| `bank_step`, `core_s11` and `core_s11_half` (`signoff/core.toml`) | 3 s | | 3 s | | 10 |
+| bench | longest run in CI of a77f203 | longest run in CI of df035e4 | longest run in CI of d901cbc | longest run in CI of 615ed0b | longest run in CI of 7e83542 | minutes |
+|---|---|---|---|---|---|---|
+| `cal` (5 corners, 10 seeds) | 175 s | 187 s | 198 s | 426 s | 137 s | 30 |
+| `cal_en_late` | 207 s | 214 s | 221 s | 199 s | 153 s | 30 |
+| `cal_ld_high` | 174 s | 191 s | 207 s | 172 s | 134 s | 30 |
+| `cal_diff` | | 238 s | 262 s | 251 s | 172 s | 30 |
+| `rf` | 7 s | 8 s | 7 s | 13 s | 5 s | 10 |
+| `rf_diff` | | 49 s | 47 s | 50 s | 35 s | 10 |
+| `model` | 11 s | 15 s | 10 s | 21 s | 8 s | 10 |
+| `logic` | 6 s | 6 s | 5 s | 6 s | 4 s | 10 |
+| `flow` | 105 s | 103 s | 100 s | 117 s | 84 s | 15 |
+| `bank_step`, `core_s11` and `core_s11_half` (`signoff/core.toml`) | 3 s | | 3 s | | 2 s | 10 |
 
 The wall times are read from the file times of each run's folder. A machine three times slower
 and as busy would take about 14 minutes for the longest `cal_diff` run (274 s in CI's run of
